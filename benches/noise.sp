@@ -23,10 +23,12 @@ rinn pins inn 500
 xint inp inn vgp vgn outp outn outp outn test_mode vcm vmid ibota rref_a rref_b vdda 0 integrator1
 
 * DAC dumped
-xdac vgp vgn dlow dlow dhigh test_mode ibdac vcm vdda 0 dac_rtz
+xdac vgp vgn dlow dlow dhigh test_mode rst_n ibdac vcm vdda 0 dac_rtz
 rdlow dlow 0 100
 rdhigh vddd dhigh 100
 rtm test_mode 0 100
+* reset released: the DAC's bias filters in their normal state
+vrst rst_n 0 {vdd}
 
 * 1 GOhm across each Ci for a DC operating point; its pole is near 2 Hz
 rdcp vgp outn 1g
@@ -49,7 +51,7 @@ XRREF2A rref2_a rref2_b 0 sky130_fd_pr__res_high_po_1p41 l=33.53
 XRREF2B rref2_a rref2_b 0 sky130_fd_pr__res_high_po_1p41 l=33.53
 XMBIAS3 ibota_2 ibota_2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMBIAS4 ibota2_2 ibota2_2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xdac2 heldp heldn dhigh dlow dlow test_mode ibdac2 vcm2 vdda 0 dac_rtz
+xdac2 heldp heldn dhigh dlow dlow test_mode rst_n ibdac2 vcm2 vdda 0 dac_rtz
 * ngspice's noise analysis needs an AC value on its input source, even an unused one
 vheldp heldp 0 dc 0.6 ac 1
 vheldn heldn 0 dc 0.6

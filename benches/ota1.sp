@@ -26,12 +26,15 @@ rinn pins inn 500
 xint inp inn vgp vgn outp outn fbp fbn test_mode vcm vmid ibota rref_a rref_b vdda 0 integrator1
 
 * DAC dumped: dz high, dp and dn low, test mode off
-xdac vgp vgn dp dn dz test_mode ibdac vcm vdda 0 dac_rtz
+xdac vgp vgn dp dn dz test_mode rst_n ibdac vcm vdda 0 dac_rtz
 vdz dzsrc 0 dc {vdd} pwl(0 0 2u {vdd})
 rdz dzsrc dz 100
 rdp dp 0 100
 rdn dn 0 100
 rtm test_mode 0 100
+* power-on reset released at 8 us, after the reference has started
+vrst rstsrc 0 dc {vdd} pwl(0 0 8u 0 8.002u {vdd})
+rrst rstsrc rst_n 100
 
 * An integrator leaves its differential output without a DC operating point. 1 GOhm across
 * each Ci sets it and puts its pole near 2 Hz, seven decades below the crossover.

@@ -8,23 +8,27 @@ selftest: whole modulator in test mode with the self-test logic in co-simulation
 vsp sp 0 {vicm-0.125}
 vsn sn 0 {vicm+0.125}
 
-* power-on reset, then TEST_EN from the tester at an arbitrary phase after 50 clocks
-vpor por 0 pwl(0 0 3u 0 3.001u {vdd})
+* TEST_EN from the tester at an arbitrary phase after 50 clocks; the logic shares the
+* power-on reset of loop.inc
 vtesten testensrc 0 pwl(0 0 19.676u 0 19.677u {vdd})
 rtesten testensrc test_en 100
 
 * self-test logic, Verilated, from a seeded random start
-abridgein [clk por test_en dout] [dclk drst den dbit] tologic
-.model tologic adc_bridge in_low=0.85 in_high=0.85 rise_delay=10p fall_delay=10p
+abridgein [clk rst_n test_en dout] [dclk drst den dbit] tologic
+.model tologic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 alogic [dclk drst den dbit] [dmode dsdo ddone] selftest_logic
 .model selftest_logic d_cosim simulation="$ROOT/build/cosim/selftest_cosim.so"
 abridgeout [dmode dsdo ddone] [moderaw sdoraw doneraw] toanalog
-.model toanalog dac_bridge out_low=0 out_high=1.7 t_rise=100p t_fall=100p
+.model toanalog dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 
 * the logic's output buffers give the real edges
 xbufmode moderaw 0 0 vddd vddd test_mode sky130_fd_sc_hd__buf_2
 xbufsdo sdoraw 0 0 vddd vddd test_sdo sky130_fd_sc_hd__buf_2
 xbufdone doneraw 0 0 vddd vddd test_done sky130_fd_sc_hd__buf_2
+
+* tester pins: pad and probe load on TEST_SDO and TEST_DONE
+csdo test_sdo 0 5p
+cdone test_done 0 5p
 
 * KLU and a 5 ns step ceiling keep the loop near 1 s of CPU a clock
 .option klu

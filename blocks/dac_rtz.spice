@@ -1,5 +1,5 @@
 * Return-to-zero current-steering DAC of the first integrator
-.subckt dac_rtz vgp vgn dp dn dz test_mode ibdac vcm vdda vss
+.subckt dac_rtz vgp vgn dp dn dz test_mode rst_n ibdac vcm vdda vss
 
 * PMOS bias diode, eight units in parallel for ibdac (62.5 uA)
 * Wells on their sources: with the body effect ibdac fell to 0.52 V at ss_cold, now 0.64 V

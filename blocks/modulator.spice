@@ -1,6 +1,6 @@
 * oromixedloop modulator top level
 
-.subckt modulator inp inn clk vref test_mode dout vdda vddd vss
+.subckt modulator inp inn clk vref test_mode rst_n dout vdda vddd vss
 
 * bias and references
 xref vref rref_a rref_b vcm vmid ibota ibota2 ibdac vdda vss vref_vi
@@ -8,7 +8,7 @@ xref vref rref_a rref_b vcm vmid ibota ibota2 ibdac vdda vss vref_vi
 * first integrator and its DAC; the feedback capacitors end on fbp and fbn,
 * tied here to the outputs, so a loop-gain probe can go between them
 xint1 inp inn vgp vgn y1p y1n y1p y1n test_mode vcm vmid ibota rref_a rref_b vdda vss integrator1
-xdac vgp vgn dp dn dz test_mode ibdac vcm vdda vss dac_rtz
+xdac vgp vgn dp dn dz test_mode rst_n ibdac vcm vdda vss dac_rtz
 
 * second integrator, adder and quantizer
 xint2 y1p y1n y2p y2n ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vcm vmid ibota2 vdda vss integrator2
