@@ -34,7 +34,7 @@ cdone test_done 0 5p
 .option klu
 
 .control
-save v(clk) v(test_sdo) v(test_done) v(test_mode) v(xdut.y1p) v(xdut.y1n)
+save v(clk) v(test_sdo) v(test_done) v(test_mode) v(xdut.y1p) v(xdut.y1n) v(dout) v(xdut.clkc) v(xdut.qp) v(xdut.qn)
 * The bridges of the co-simulated logic would cut trtol to 1 for the whole circuit and
 * take four times the time points; they carry only logic levels, so the default stays.
 set xtrtol=7
@@ -46,5 +46,6 @@ print y1_mean_mv
 set wr_singlescale
 set wr_vecnames
 wrdata selftest.txt v(clk) v(test_sdo) v(test_done)
+wrdata loop.txt v(clk) v(dout) v(xdut.clkc) v(xdut.qp) v(xdut.qn)
 .endc
 .end

@@ -1,8 +1,10 @@
-"""Figures of a whole-loop run: the bit stream, its tone and the integrator swings.
+"""Figures of a whole-loop run: the bit stream, its tone, the integrator swings and the decisions.
 
-The loop benches write one table (loop.txt) with the clock, DOUT and the four
-integrator outputs. DOUT is retimed a few nanoseconds after the rising clock
-edge, so we read it at each falling edge.
+The loop benches write one table (loop.txt) with the clock, DOUT, the four
+integrator outputs, the comparator's clock and its two inputs. DOUT is retimed
+a few nanoseconds after the rising clock edge, so we read it at each falling
+edge, and check it against the sign of the adder's difference at the
+comparator's own rising edge just before.
 """
 
 import math
@@ -10,16 +12,22 @@ import sys
 
 import numpy as np
 
-from . import FCLK, MeasurementError
+from . import FCLK, PERIOD, MeasurementError
 from .waveform import crossings, post_script, supply_voltage
 
 # Clocks of each loop bench: the first ones hold the supply ramp and start-up
 RUNS = {
     "sine": {"skip": 64, "clocks": 448, "tone_hz": 3.35e3},
     "dc": {"skip": 64, "clocks": 256},
-    "selftest": {"skip": 64, "clocks": 256},
+    "selftest": {"skip": 64, "clocks": 300, "decisions_only": True},
 }
 OUTPUTS = ("v(xdut.y1p)", "v(xdut.y1n)", "v(xdut.y2p)", "v(xdut.y2n)")
+COMPARATOR = ("v(xdut.clkc)", "v(xdut.qp)", "v(xdut.qn)")
+
+# A decision against an adder difference below this is left to the comparator's offset and noise
+DECISION_MARGIN = 1e-3
+# The difference is read where the comparator clock starts to rise, before any kickback
+CLOCK_START = 0.1
 
 
 def sample_bits(time, clock, dout, threshold, skip, clocks):
@@ -32,6 +40,23 @@ def sample_bits(time, clock, dout, threshold, skip, clocks):
     if np.any(undecided):
         raise MeasurementError(f"DOUT is between levels at {np.count_nonzero(undecided)} edges")
     return (levels > threshold).astype(int), edges[skip], edges[skip + clocks - 1]
+
+
+def wrong_decisions(time, clock, comparator_clock, difference, dout, supply, skip, clocks, margin=DECISION_MARGIN):
+    """Decisions that go against an adder difference larger than margin, and the smallest difference seen.
+
+    Each bit is DOUT at a falling clock edge; its decision was taken at the comparator
+    clock's last rising edge before that, where we read qp - qn. DOUT high means qp > qn.
+    """
+    bits, _, _ = sample_bits(time, clock, dout, supply / 2, skip, clocks)
+    falling = crossings(time, clock, supply / 2, rising=False)[skip:skip + clocks]
+    starts = crossings(time, comparator_clock, CLOCK_START * supply, rising=True)
+    index = np.searchsorted(starts, falling) - 1
+    if np.any(index < 0) or np.any(falling - starts[np.maximum(index, 0)] > 0.75 * PERIOD):
+        raise MeasurementError("a counted clock has no comparator clock edge in the period before it")
+    levels = np.interp(starts[index], time, difference)
+    wrong = (np.abs(levels) > margin) & ((levels > 0) != (bits == 1))
+    return int(np.count_nonzero(wrong)), float(np.min(np.abs(levels)))
 
 
 def ones_density(bits):
@@ -68,8 +93,18 @@ def swings_pct(table, start, stop, supply):
     return 100 * low / supply, 100 * high / supply
 
 
+def decisions(kind, table, supply):
+    run = RUNS[kind]
+    clock, qp, qn = (table[name] for name in COMPARATOR)
+    wrong, smallest = wrong_decisions(table["time"], table["v(clk)"], clock, qp - qn, table["v(dout)"], supply,
+                                      run["skip"], run["clocks"])
+    return {"wrong_decisions": wrong, "smallest_difference_mv": 1e3 * smallest}
+
+
 def measure(kind, table, supply):
     run = RUNS[kind]
+    if run.get("decisions_only"):
+        return decisions(kind, table, supply)
     bits, start, stop = sample_bits(table["time"], table["v(clk)"], table["v(dout)"], supply / 2, run["skip"], run["clocks"])
     figures = {"ones_density": ones_density(bits)}
     low, high = swings_pct(table, start, stop, supply)
@@ -78,7 +113,7 @@ def measure(kind, table, supply):
     figures["y1_mean_mv"] = 1e3 * float(np.mean(table[OUTPUTS[0]][window] - table[OUTPUTS[1]][window]))
     if "tone_hz" in run:
         figures["tone_dbfs"] = 20 * math.log10(tone_amplitude(bits, run["tone_hz"]))
-    return figures
+    return figures | decisions(kind, table, supply)
 
 
 def main(argv=None):
@@ -87,7 +122,8 @@ def main(argv=None):
         print(f"usage: python -m oromixedloop.bitstream {{{','.join(RUNS)}}}", file=sys.stderr)
         return 2
     return post_script("bitstream", lambda table: measure(argv[0], table, supply_voltage()),
-                       "loop.txt", ["time", "v(clk)", "v(dout)", *OUTPUTS])
+                       "loop.txt", ["time", "v(clk)", "v(dout)", *COMPARATOR]
+                       + ([] if RUNS[argv[0]].get("decisions_only") else list(OUTPUTS)))
 
 
 if __name__ == "__main__":

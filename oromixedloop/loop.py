@@ -30,6 +30,12 @@ SUPPLIES = (1.7, 1.9)
 SWING_LIMITS_PCT = (20.0, 80.0)
 # kept free below 20 % for the output common-mode error and OTA offsets
 SWING_MARGIN_PCT = 2.0
+# Largest jump of y1 (differential) at a DAC window edge on transistors, against the
+# integration direction, while OTA1 slews the new current step
+DAC_EDGE_SPIKE_V = 0.15
+# Fewer clocks than this pick a1 = 0.30 and b1/b2 = 0.5, because the overload estimate
+# of a short run lands one amplitude step lower
+POINTS = 2**17
 RS_OHM = 16e3
 RS_UNIT_OHM = 8e3
 R1_OHM = 1e6
@@ -84,7 +90,7 @@ def sndr_db(bits, frequency, fclk=FCLK, band=BAND_HZ, leak_bins=3):
     return 10 * math.log10(signal / inband)
 
 
-def sweep(a1, a2, ratio, amplitudes, points=2**16, tone_hz=3.35e3):
+def sweep(a1, a2, ratio, amplitudes, points=POINTS, tone_hz=3.35e3):
     """SQNR and swings at each amplitude; ratio is b1/b2."""
     frequency = coherent_frequency(tone_hz, points)
     phase = 2 * np.pi * frequency / FCLK * np.arange(points)
@@ -133,27 +139,33 @@ def components(a1=0.24, a2=0.25, ratio=0.6, rs=RS_OHM, r1=R1_OHM, cs=0.4e-12):
     }
 
 
+def lowest_output_pct(peak, supplies=SUPPLIES):
+    """The lowest single-ended output over the supplies, in % of each supply."""
+    return min(swing_pct(peak, supply)[0] for supply in supplies)
+
+
 def choose(amplitudes, a1_candidates=(0.30, 0.27, 0.24), a2_candidates=(0.25, 0.2), ratios=(0.5, 0.6, 0.7),
-           points=2**16, settle_input=1.6, settle_step=0.4):
-    """Coefficients whose swings fit at the largest a1 and 1.7 V up to overload.
+           points=POINTS, settle_input=1.6, settle_step=0.4, supplies=SUPPLIES, run=sweep):
+    """Coefficients whose swings fit at the largest a1 and both supply ends up to overload.
 
     The bit stream does not depend on a1, so each (a2, b1/b2) is simulated once at
-    a1 = 1 and its states are scaled. a2 must give the settling test's 0.4 V step
-    from a 1.6 V input, the largest the sampling switches pass at 1.7 V. Among the
-    candidates that fit we take the largest a1 (the smallest Ci), then the best SQNR.
+    a1 = 1 and its states are scaled; y1 also carries the DAC-edge spike. a2 must give
+    the settling test's 0.4 V step from a 1.6 V input, the largest the sampling switches
+    pass at 1.7 V. Among the candidates that fit we take the largest a1 (the smallest
+    Ci), then the best SQNR.
     """
     report = []
     for a2 in a2_candidates:
         for ratio in ratios:
-            rows = sweep(1.0, a2, ratio, amplitudes, points)
+            rows = run(1.0, a2, ratio, amplitudes, points)
             limit = overload(rows)
             below = [row for row in rows if row["amplitude"] <= limit]
             peak = max(row["sqnr_db"] for row in rows)
             for a1 in a1_candidates:
                 largest = a1 * A1_SPREAD
-                y1 = largest * max(row["y1_peak"] for row in below)
+                y1 = largest * max(row["y1_peak"] for row in below) + DAC_EDGE_SPIKE_V
                 y2 = largest * max(row["y2_peak"] for row in below)
-                worst = min(swing_pct(max(y1, y2), supply)[0] for supply in SUPPLIES)
+                worst = lowest_output_pct(max(y1, y2), supplies)
                 fits = worst >= SWING_LIMITS_PCT[0] + SWING_MARGIN_PCT and a2 * settle_input >= settle_step - 1e-9
                 report.append({"a1": a1, "a1_largest": largest, "a2": a2, "ratio": ratio, "overload": limit,
                                "peak_sqnr_db": peak, "y1_peak": y1, "y2_peak": y2, "low_pct": worst, "fits": fits})
@@ -167,12 +179,13 @@ def choose(amplitudes, a1_candidates=(0.30, 0.27, 0.24), a2_candidates=(0.25, 0.
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Choose the loop coefficients and print the component values.")
-    parser.add_argument("--points", type=int, default=2**16, help="clocks of each run")
+    parser.add_argument("--points", type=int, default=POINTS, help="clocks of each run")
     parser.add_argument("--step", type=float, default=0.02, help="amplitude step, full scale")
     args = parser.parse_args(argv)
     amplitudes = np.round(np.arange(0.5, 1.0, args.step), 4)
     chosen, report = choose(amplitudes, points=args.points)
     print(f"largest a1 = {A1_SPREAD:.3f} x typical (resistors and capacitors low), supplies {SUPPLIES} V, {args.points} clocks a run")
+    print(f"y1 includes a DAC-edge spike of {DAC_EDGE_SPIKE_V} V")
     print(" a1    (largest)  a2    b1/b2  overload  peak SQNR  y1 peak  y2 peak  lowest output")
     for row in report:
         print(f" {row['a1']:.2f}  ({row['a1_largest']:.3f})    {row['a2']:.2f}  {row['ratio']:.2f}   {row['overload']:.2f}      {row['peak_sqnr_db']:.1f} dB   "

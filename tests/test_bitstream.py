@@ -1,8 +1,11 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from oromixedloop import FCLK, PERIOD, MeasurementError
-from oromixedloop.bitstream import main, measure, ones_density, sample_bits, swings_pct, tone_amplitude
+from oromixedloop.bitstream import RUNS, main, measure, ones_density, sample_bits, swings_pct, tone_amplitude, wrong_decisions
 from oromixedloop.loop import simulate
 
 
@@ -33,6 +36,8 @@ def clocked(bits, delay=8e-9, steps=40, supply=1.8):
     """Clock and a DOUT that changes delay after each rising edge."""
     time = np.arange((len(bits) + 1) * steps) * PERIOD / steps
     clock = np.where((np.arange(time.size) % steps) < steps // 2, supply, 0.0)
+    # the clock rises at the start, as the bench's pulse source does
+    clock[0] = 0.0
     period = np.floor((time - delay) / PERIOD).astype(int)
     dout = np.where(period >= 0, supply * np.asarray(bits)[np.clip(period, 0, len(bits) - 1)], 0.0)
     return time, clock, dout
@@ -73,10 +78,10 @@ def test_swings_pick_extremes_of_any_output(order):
 
 
 def loop_table(bits_pattern, supply=1.8):
-    time, clock, dout = clocked(bits_pattern, supply=supply)
-    flat = np.full(time.size, supply / 2)
-    return {"time": time, "v(clk)": clock, "v(dout)": dout, "v(xdut.y1p)": flat + 0.1, "v(xdut.y1n)": flat - 0.1,
-            "v(xdut.y2p)": flat, "v(xdut.y2n)": flat}
+    """A loop table whose adder difference agrees with every bit by 10 mV."""
+    table = comparator_table(bits_pattern, [0.01 if bit else -0.01 for bit in bits_pattern], supply=supply)
+    flat = np.full(table["time"].size, supply / 2)
+    return table | {"v(xdut.y1p)": flat + 0.1, "v(xdut.y1n)": flat - 0.1, "v(xdut.y2p)": flat, "v(xdut.y2n)": flat}
 
 
 def test_dc_figures():
@@ -91,3 +96,128 @@ def test_command_without_table_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     assert main(["dc"]) == 1
     assert main(["nothing"]) == 2
+
+
+def comparator_table(bits, differences, supply=1.8, steps=40, delay=8e-9):
+    """A loop table whose adder difference is the given value from each falling clock edge to the next.
+
+    The comparator clock follows the clock by 0.2 ns, so it samples the value that was set
+    at the falling edge before; the difference then changes, so reading it at any other
+    edge gives the next period's value.
+    """
+    time, clock, dout = clocked(bits, delay=delay, steps=steps, supply=supply)
+    comparator_clock = np.interp(time - 0.2e-9, time, clock)
+    half = np.floor((time - PERIOD / 2) / PERIOD).astype(int) + 1
+    difference = np.asarray(differences)[np.clip(half, 0, len(differences) - 1)]
+    return {"time": time, "v(clk)": clock, "v(dout)": dout, "v(xdut.clkc)": comparator_clock,
+            "v(xdut.qp)": supply / 2 + difference / 2, "v(xdut.qn)": supply / 2 - difference / 2}
+
+
+def decided(table, skip, clocks, supply=1.8):
+    clock, qp, qn = table["v(xdut.clkc)"], table["v(xdut.qp)"], table["v(xdut.qn)"]
+    return wrong_decisions(table["time"], table["v(clk)"], clock, qp - qn, table["v(dout)"], supply, skip, clocks)
+
+
+def test_decisions_against_the_adder_sign():
+    # the first clock has no comparator edge before it and is skipped
+    bits = [1, 1, 0, 1, 1, 0, 0, 1, 0, 1, 0]
+    differences = [0.01, 0.02, -0.03, 0.004, -0.005, -0.0005, 0.0008, 0.01, 0.02, 0.02, -0.001]
+    # wrong: clock 4 (-5 mV, bit 1) and clock 8 (+20 mV, bit 0); clocks 5, 6, 10 are within 1 mV
+    wrong, smallest = decided(comparator_table(bits, differences), 1, len(bits) - 1)
+    assert wrong == 2
+    assert smallest == pytest.approx(0.0005)
+
+
+def test_swapped_sign_counts_every_decision():
+    bits = [1, 1, 0, 1, 1, 0, 0, 1, 0]
+    differences = [0.01, 0.02, -0.03, 0.004, 0.005, -0.005, -0.008, 0.01, -0.02]
+    table = comparator_table(bits, differences)
+    assert decided(table, 1, 8)[0] == 0
+    table["v(xdut.qp)"], table["v(xdut.qn)"] = table["v(xdut.qn)"], table["v(xdut.qp)"]
+    assert decided(table, 1, 8)[0] == 8
+
+
+def test_difference_read_at_rising_comparator_edge():
+    # each difference holds from one falling edge to the next, with the opposite sign in
+    # the first half period, so a reading at the falling edge would see the wrong sign
+    bits = [1, 0, 1, 0, 1, 0]
+    table = comparator_table(bits, [0.01, -0.01, 0.01, -0.01, 0.01, -0.01])
+    assert decided(table, 1, 4)[0] == 0
+    shifted = comparator_table(bits, [-0.01, 0.01, -0.01, 0.01, -0.01, 0.01])
+    assert decided(shifted, 1, 4)[0] == 4
+
+
+def test_decisions_without_comparator_clock_fail():
+    bits = [1, 0, 1, 1]
+    table = comparator_table(bits, [0.01, -0.01, 0.01, 0.01])
+    table["v(xdut.clkc)"] = np.zeros_like(table["time"])
+    with pytest.raises(MeasurementError):
+        decided(table, 1, 3)
+
+
+def test_dc_run_prints_decisions():
+    pattern = [1, 1, 0, 1, 0, 1, 1, 0] * 50
+    table = loop_table(pattern)
+    figures = measure("dc", table, 1.8)
+    assert figures["wrong_decisions"] == 0
+    assert figures["smallest_difference_mv"] == pytest.approx(10)
+    assert set(measure("selftest", table, 1.8)) == {"wrong_decisions", "smallest_difference_mv"}
+
+
+def write_table(path, table):
+    names = list(table)
+    rows = np.column_stack([table[name] for name in names])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9g}" for value in row) for row in rows) + "\n")
+
+
+def sine_run(supply, clocks=512):
+    """The ideal loop's bits for the sine bench's tone, with known integrator extremes at 1.7 V."""
+    u = 0.7071 * np.sin(2 * np.pi * 3.35e3 / FCLK * np.arange(clocks) + 0.77)
+    bits = (simulate(u, 0.24, 0.25, 0.6, 1.0).bits > 0).astype(int)
+    table = loop_table(list(bits), supply=supply)
+    time = table["time"]
+    swing = 0.3 * np.sin(2 * np.pi * 3.35e3 * time)
+    table["v(xdut.y1p)"] = supply / 2 + swing
+    table["v(xdut.y1n)"] = supply / 2 - swing
+    return table
+
+
+def test_sine_post_script(tmp_path, monkeypatch, capsys):
+    write_table(tmp_path / "loop.txt", sine_run(1.7))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.7")
+    assert main(["sine"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    # a -3 dBFS tone (10 log10 would read -1.5), swings of 0.3 V around 0.85 V in % of 1.7 V
+    assert float(figures["tone_dbfs"]) == pytest.approx(-3.01, abs=0.3)
+    assert float(figures["swing_low_pct"]) == pytest.approx(100 * 0.55 / 1.7, abs=0.2)
+    assert float(figures["swing_high_pct"]) == pytest.approx(100 * 1.15 / 1.7, abs=0.2)
+    assert float(figures["wrong_decisions"]) == 0
+
+
+def test_post_script_needs_the_corner_supply(tmp_path, monkeypatch):
+    write_table(tmp_path / "loop.txt", sine_run(1.7))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert main(["sine"]) == 1
+
+
+def test_tone_frequency_is_the_bench_source():
+    deck = (Path(__file__).parents[1] / "benches" / "sine.sp").read_text()
+    source = re.search(r"^vsp sp 0 sin\(\S+ \S+ (\S+)k ", deck, re.MULTILINE)
+    assert source, "no sine source in the sine bench"
+    assert float(source.group(1)) * 1e3 == RUNS["sine"]["tone_hz"]
+
+
+def test_dc_density_counts_256_clocks_after_64():
+    # 64 start-up clocks of zeros, then 128 clocks at one half and 128 at three quarters
+    pattern = [0] * 64 + [1, 0] * 64 + [1, 1, 1, 0] * 32 + [0] * 16
+    assert measure("dc", loop_table(pattern), 1.8)["ones_density"] == pytest.approx(0.625)
+
+
+def test_dc_density_reads_falling_edges():
+    # DOUT changes 8 ns after each rising edge: a reading at the rising edge takes the
+    # bit before, which shifts a zero in and the last one out (159 of 256)
+    pattern = [0] * 64 + [0, 1, 1, 1, 0, 1, 0, 1] * 32 + [1] * 8
+    figures = measure("dc", loop_table(pattern), 1.8)
+    assert figures["ones_density"] == pytest.approx(160 / 256, abs=1e-9)
