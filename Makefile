@@ -1,6 +1,7 @@
 # oromixedloop: benches, co-simulation library and tests
 
 CONFIG := signoff/oromixedloop.toml
+CORE := signoff/core.toml
 SIM := signoff sim $(CONFIG)
 PYTHON ?= python3
 CORNERS := tt,ss_cold,ss_hot,ff_cold
@@ -44,11 +45,16 @@ loop:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(COSIM)
+signoff: $(COSIM) layout
+	signoff run $(CORE)
 	signoff run $(CONFIG)
 
-test: pytest $(COSIM)
-	signoff run $(CONFIG); status=$$?; echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
+# Both configurations run even when the first fails; the pending list is printed last.
+test: pytest $(COSIM) layout
+	status=0; signoff run $(CORE) || status=$$?; signoff run $(CONFIG) || status=$$?; \
+	echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build
+
+include layout/layout.mk

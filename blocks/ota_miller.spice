@@ -2,9 +2,9 @@
 .subckt ota_miller inp inn outp outn vcmref ibias vdda vss
 
 * bias diode for ibias (31.25 uA), lvt so that ibias stays above 0.7 V at 1.7 V
-XMB ibias ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMB ibias ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 * first-stage tail, twice the diode (62.5 uA)
-XMT tail ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7
+XMT tail ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
 * input pair at 0.6 V, wells on the tail
 * W=240 L=2 in weak inversion: gm and flicker area, the pair's share of the noise is 1.3 uV a side
@@ -13,8 +13,8 @@ XM2 d1p inn tail tail sky130_fd_pr__pfet_01v8_lvt w=240 l=2 nf=24 ad=34.8 as=37.
 
 * first-stage loads
 * L=20: NMOS flicker referred to the input falls with 1/L^2; at L=2 the loads alone gave 13 uV
-XM3 d1n cm1 vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74
-XM4 d1p cm1 vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74
+XM3 d1n cm1 vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+XM4 d1p cm1 vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
 * The load gates sit on the midpoint of 1 MOhm from each drain, so the loads are diodes
 * for the common mode only. The capacitors carry the fast part of that common mode.
 XRL1 d1n cm1 vss sky130_fd_pr__res_high_po_0p35 l=1004
@@ -33,14 +33,15 @@ XM16 t2 vbn vss vss sky130_fd_pr__nfet_01v8 w=320 l=2 nf=32 ad=46.4 as=49.3 pd=3
 * so that the common-mode loop gain stays low enough for its phase margin
 XM7 outp ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=133.3 l=2 nf=12 ad=19.33 as=22.55 pd=136.8 ps=159.6
 XM8 outn ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=133.3 l=2 nf=12 ad=19.33 as=22.55 pd=136.8 ps=159.6
-XM7C outp cmfb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=53.3 l=1 nf=5 ad=9.274 as=9.274 pd=65.7 ps=65.7
-XM8C outn cmfb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=53.3 l=1 nf=5 ad=9.274 as=9.274 pd=65.7 ps=65.7
+XM7C outp cmfb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=53.3 l=1 nf=6 ad=7.729 as=10.305 pd=55.04 ps=73.39
+XM8C outn cmfb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=53.3 l=1 nf=6 ad=7.729 as=10.305 pd=55.04 ps=73.39
 
 * Miller compensation, Cc 2.6 pF and Rz 1.5 kOhm
+* Cc is two 25.41 um units, because the kit's MIM generator draws 30 um at most.
 XRZ1 outp zp vss sky130_fd_pr__res_high_po_1p41 l=5.3
 XRZ2 outn zn vss sky130_fd_pr__res_high_po_1p41 l=5.3
-XCC1 zp d1n sky130_fd_pr__cap_mim_m3_1 w=36 l=36
-XCC2 zn d1p sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+XCC1 zp d1n sky130_fd_pr__cap_mim_m3_1 w=25.41 l=25.41 m=2
+XCC2 zn d1p sky130_fd_pr__cap_mim_m3_1 w=25.41 l=25.41 m=2
 
 * common-mode sense, 600 kOhm and 0.4 pF from each output
 XRCM1 outp cms vss sky130_fd_pr__res_high_po_0p35 l=602.1
@@ -49,11 +50,11 @@ XCCM1 outp cms sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XCCM2 outn cms sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * common-mode amplifier, lvt pair at vdd/2, 15.6 uA a side
-XM9 cmfb vcmref ctail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM10 cmx cms ctail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM9 cmfb vcmref ctail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XM10 cmx cms ctail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 * diode loads, XM11 mirrored 1:3.3 into XM7C and XM8C
-XM11 cmfb cmfb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM12 cmx cmx vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM11 cmfb cmfb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XM12 cmx cmx vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XM13 ctail vbn vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
 
 * NMOS bias, a quarter of ibias, into a wide diode so that the tails keep 0.1 V of margin at ss_cold
@@ -73,3 +74,7 @@ XM15 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.
 * - The second-stage tail kept 15 mV over its Vdsat at ss_cold with the NMOS bias diode at
 *   W=4. A diode twice as wide halves the current density of every device it biases, and
 *   the long loads at W=50 lift d1n and d1p to about 0.85 V, which leaves 0.13 V.
+* - Cc of 36 um could not be drawn (30 um at most), so it is two units of 25.41 um with the
+*   same 2.61 pF in the kit model. XMB, XMT, XM3, XM4, XM7C, XM8C and XM9 to XM12 took
+*   other finger counts, W and L unchanged, so that each pair of devices fills one diffusion
+*   row with two fingers to every shared drain.
