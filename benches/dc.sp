@@ -8,12 +8,13 @@ vsp sp 0 {vicm+0.125}
 vsn sn 0 {vicm-0.125}
 vtest test_mode 0 0
 
-* KLU and a 5 ns step ceiling keep the loop near 1 s of CPU a clock
-.option klu
+* reltol 3e-4 resolves the comparator and the retiming tap in separate time steps; at 1e-3
+* steps of 0.5 ns collapsed the delay line and the flop kept stale decisions
+.option klu reltol=3e-4 bypass=1
 
 .control
 save v(clk) v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.clkc) v(xdut.qp) v(xdut.qn)
-tran 0.5n 126u 0 5n
+tran 0.5n 126u 0 20n
 set wr_singlescale
 set wr_vecnames
 wrdata loop.txt v(clk) v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.clkc) v(xdut.qp) v(xdut.qn)

@@ -1,19 +1,20 @@
 ota1: first integrator, differential loop gain and output common-mode step
 * A differential Tian probe sits between each OTA output and its feedback pin. The DAC is
-* present and dumped, the adder loads the outputs, and the pins sit at 0.6 V behind 500 Ohm.
+* present and dumped, the second integrator and the adder load the outputs, and the pins sit
+* at 0.6 V behind 500 Ohm.
 
 * supplies, ramped for the transient (the operating point of the AC runs uses the DC value)
 vdda vdda 0 dc {vdd} pwl(0 0 2u {vdd})
 vddd vddd 0 dc {vdd} pwl(0 0 2u {vdd})
-* the reference has its own supply, so that idda_ua is the integrator's and the DAC's alone
+* the reference and the second integrator have their own supplies, so that idda_ua is the
+* integrator's and the DAC's alone
 vddref vddref 0 dc {vdd} pwl(0 0 2u {vdd})
+vdd2 vdd2 0 dc {vdd} pwl(0 0 2u {vdd})
 
 * reference, 0.5 V through 1 kOhm
 vrefsrc vrefsrc 0 0.5
 rrefsrc vrefsrc vref 1k
-xref vref rref_a rref_b vcm vmidref ibota ibota2 ibdac vddref 0 vref_vi
-* stand-in for the second OTA's bias diode on ibota2
-XMBIAS2 ibota2 ibota2 vddref vddref sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xref vref rref_a rref_b vcm vcm vmidref ibota ibota2 ibdac vddref 0 vref_vi
 
 * 10 mV common-mode step in series with vmid, at 20 us
 vstep vmid vmidref dc 0 pwl(0 0 20u 0 20.001u 10m)
@@ -41,15 +42,30 @@ rrst rstsrc rst_n 100
 rdcp vgp fbn 1g
 rdcn vgn fbp 1g
 
-* loads: the adder, with the second integrator's outputs held at vdd/2 by a source, and a
-* stand-in for the sampling capacitor and its switch (0.4 pF MIM and about 1 kOhm to vcm)
-* until the second integrator can be simulated with its clocks stopped
-xadd outp outn y2 y2 qp qn 0 adder
-vy2 y2 0 {vdd/2}
-XCSP outp csp sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-XCSN outn csn sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-XRSWP csp vcm 0 sky130_fd_pr__res_high_po_1p41 l=3.1
-XRSWN csn vcm 0 sky130_fd_pr__res_high_po_1p41 l=3.1
+* loads: the second integrator held in phase 1, where Cs hangs on the outputs, and the adder
+* Its summing nodes float while the phases are held, so leakage sets its outputs in the
+* operating point (y2_cm_v, from 0.58 V to the rail over the corners). They reach the
+* integrator's outputs only through the adder's 1.6 MOhm.
+xint2 outp outn y2p y2n ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vcm vmidref ibota2 vdd2 0 integrator2
+xadd outp outn y2p y2n qp qn 0 adder
+rph1 vddd ph1 100
+rph1e vddd ph1e 100
+rph1b ph1b 0 100
+rph1eb ph1eb 0 100
+rph2 ph2 0 100
+rph2e ph2e 0 100
+rph2b vddd ph2b 100
+rph2eb vddd ph2eb 100
+
+* estimated wire loads, as in the modulator
+cw_y1p outp 0 40f
+cw_y1n outn 0 40f
+cw_y2p y2p 0 30f
+cw_y2n y2n 0 30f
+cw_qp qp 0 15f
+cw_qn qn 0 15f
+cw_vcm vcm 0 60f
+cw_vmid vmid 0 40f
 
 * Tian probe, differential: voltage injection (tv=1) then current injection (ti=1)
 vtp outp fbp dc 0 ac {tv}
@@ -59,7 +75,7 @@ itn 0 outn dc 0 ac {-ti}
 .param tv=1 ti=0
 
 .control
-save v(outp) v(outn) v(vgp) v(vgn) v(vmid) i(vtp) i(vtn) i(vdda)
+save v(outp) v(outn) v(vgp) v(vgn) v(vmid) v(y2p) v(y2n) i(vtp) i(vtn) i(vdda)
 
 * operating point
 op
@@ -68,7 +84,8 @@ let vg_mv = 1000*((v(vgp) + v(vgn))/2 - 0.6)
 let idda_ua = -1e6*i(vdda)
 let tail1_margin_mv = 1000*(@m.xint.xota.xmt.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xint.xota.xmt.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let tail2_margin_mv = 1000*(@m.xint.xota.xm16.msky130_fd_pr__nfet_01v8[vds] - @m.xint.xota.xm16.msky130_fd_pr__nfet_01v8[vdsat])
-print out_cm_mv vg_mv idda_ua tail1_margin_mv tail2_margin_mv
+let y2_cm_v = (v(y2p) + v(y2n))/2
+print out_cm_mv vg_mv idda_ua tail1_margin_mv tail2_margin_mv y2_cm_v
 
 * loop gain: T = (Tv Ti - 1)/(Tv + Ti + 2), from half the differential quantities
 ac dec 20 10 1g

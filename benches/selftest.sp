@@ -30,15 +30,16 @@ xbufdone doneraw 0 0 vddd vddd test_done sky130_fd_sc_hd__buf_2
 csdo test_sdo 0 5p
 cdone test_done 0 5p
 
-* KLU and a 5 ns step ceiling keep the loop near 1 s of CPU a clock
-.option klu
+* reltol 3e-4 resolves the comparator and the retiming tap in separate time steps; at 1e-3
+* steps of 0.5 ns collapsed the delay line and the flop kept stale decisions
+.option klu reltol=3e-4 bypass=1
 
 .control
 save v(clk) v(test_sdo) v(test_done) v(test_mode) v(xdut.y1p) v(xdut.y1n) v(dout) v(xdut.clkc) v(xdut.qp) v(xdut.qn)
 * The bridges of the co-simulated logic would cut trtol to 1 for the whole circuit and
 * take four times the time points; they carry only logic levels, so the default stays.
 set xtrtol=7
-tran 0.5n 144.53u 0 5n
+tran 0.5n 144.53u 0 20n
 let y1 = v(xdut.y1p) - v(xdut.y1n)
 meas tran y1_mean avg y1 from=40u to=130u
 let y1_mean_mv = y1_mean*1000

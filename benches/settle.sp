@@ -10,7 +10,7 @@ vddd vddd 0 pwl(0 0 2u {vdd})
 * bias from the reference, 0.5 V through 1 kOhm
 vrefsrc vrefsrc 0 pwl(0 0 2u 0.5)
 rrefsrc vrefsrc vref 1k
-xref vref rref_a rref_b vcm vmid ibota ibota2 ibdac vdda 0 vref_vi
+xref vref rref_a rref_b vcm vcm vmid ibota ibota2 ibdac vdda 0 vref_vi
 
 * Rref, two 8 kOhm units in parallel as drawn in the first integrator
 XRR1 rref_a rref_b 0 sky130_fd_pr__res_high_po_1p41 l=33.53

@@ -9,12 +9,13 @@ vsp sp 0 sin(0.6 0.353553 3.35k 0 0 44)
 vsn sn 0 sin(0.6 -0.353553 3.35k 0 0 44)
 vtest test_mode 0 0
 
-* KLU and a 5 ns step ceiling keep the loop near 1 s of CPU a clock
-.option klu
+* reltol 3e-4 resolves the comparator and the retiming tap in separate time steps; at 1e-3
+* steps of 0.5 ns collapsed the delay line and the flop kept stale decisions
+.option klu reltol=3e-4 bypass=1
 
 .control
 save v(clk) v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.clkc) v(xdut.qp) v(xdut.qn) v(vdda) i(vdda)
-tran 0.5n 201u 0 5n
+tran 0.5n 201u 0 20n
 let panalog = -v(vdda)*i(vdda)
 meas tran analog_power_w avg panalog from=25u to=199.9u
 let analog_power_mw = analog_power_w*1000

@@ -2,8 +2,8 @@
 
 .subckt modulator inp inn clk vref test_mode rst_n dout vdda vddd vss
 
-* bias and references
-xref vref rref_a rref_b vcm vmid ibota ibota2 ibdac vdda vss vref_vi
+* bias and references, with the vcm buffer's feedback pin tied to vcm
+xref vref rref_a rref_b vcm vcm vmid ibota ibota2 ibdac vdda vss vref_vi
 
 * first integrator and its DAC; the feedback capacitors end on fbp and fbn,
 * tied here to the outputs, so a loop-gain probe can go between them
@@ -30,5 +30,16 @@ cw_vmid vmid vss 40f
 cw_dp dp vss 10f
 cw_dn dn vss 10f
 cw_dz dz vss 10f
+cw_clk clk vss 20f
+cw_clkc clkc vss 20f
+cw_decision decision vss 15f
+cw_ph1 ph1 vss 30f
+cw_ph1b ph1b vss 30f
+cw_ph2 ph2 vss 30f
+cw_ph2b ph2b vss 30f
+cw_ph1e ph1e vss 20f
+cw_ph2e ph2e vss 20f
+cw_ph1eb ph1eb vss 5f
+cw_ph2eb ph2eb vss 5f
 
 .ends modulator

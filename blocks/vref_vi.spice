@@ -1,8 +1,8 @@
 * V-to-I reference: 0.5 V across Rref, bias sinks referred to rref_a, buffered vcm, vmid
-.subckt vref_vi vref rref_a rref_b vcm vmid ibota ibota2 ibdac vdda vss
+.subckt vref_vi vref rref_a rref_b vcm vcmfb vmid ibota ibota2 ibdac vdda vss
 
-* Rref return, a metal tie
-Rtie rref_b vss 0.1
+* Rref return, a metal-1 strap of 5 squares (0.6 Ohm)
+Rtie rref_b vss sky130_fd_pr__res_generic_m1 w=4 l=20
 
 * reference amplifier, lvt PMOS pair at 0.5 V
 * W=400 L=4 in weak inversion: gm for thermal noise, area for flicker
@@ -71,10 +71,12 @@ XRV vcmr vss vss sky130_fd_pr__res_high_po_1p41 l=1287
 XCV vcmr vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * vcm buffer, class AB output
+* The error amplifier senses vcmfb, which the modulator ties to vcm, so that a bench can break
+* the loop there with a probe.
 * error amplifier, 1 uA a side
 * XMB4 is twice XMB3 because it also sinks the floating pair's current. Its lvt load keeps db1 near gn, which cancels the mirror's systematic offset.
 * XMB3 at W=4.55 trims the remaining offset to 3 mV or less at every corner.
-XMB1 db1 vcm btail vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
+XMB1 db1 vcmfb btail vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
 XMB2 gn vcmr btail vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
 XMB3 db1 db1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4.55 l=4 ad=1.32 as=1.32 pd=9.68 ps=9.68 nf=1
 XMB4 gn db1 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
@@ -140,3 +142,9 @@ XCM vmid vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 *   stays within 3 mV of 0.6 V.
 * - The sinks' sources sit at 0.5 V, so an output needs its drain at 0.65 V or more. The DAC's
 *   PMOS diode holds ibdac at 0.64 V at ss_cold, where the sink is just saturated.
+* - Rref returned to vss through an ideal 0.1 Ohm resistor. It is now the kit's metal-1
+*   resistor, about 0.6 Ohm, which moves Iref by 0.02%.
+* - The 150 uA load steps on vcm looked like ringing on the first vref bench. With a probe on
+*   vcmfb the buffer's loop has 70 degrees of phase margin or more at every corner, idle and at
+*   150 uA either way. The 0.2 V excursion is the output capacitance alone during the first
+*   20 ns, before the class AB stage turns on, and vcm then settles without a second swing.

@@ -148,5 +148,25 @@ series.
 **Swings from a loose time step.** With reltol 2e-3 and a 20 ns step ceiling
 the dc run's lowest output read 29.5 % against 38.8 % with reltol 1e-4 and
 2 ns, in three runs of the dc deck at tt on one copy of the blocks. The
-benches keep reltol 1e-3 and 5 ns, which read 38.9 % in the same comparison,
-and a 10 ns ceiling saved no time.
+benches then kept reltol 1e-3 and 5 ns, which read 38.9 % in the same
+comparison. That comparison was wrong in the end, as the next note explains:
+the loop decks at reltol 1e-3 took wrong decisions, and the swings they
+printed in the first sign-off runs (31 to 32 % lowest) came from those.
+
+Simulation
+----------
+
+**Decisions against the comparator's input.** Counted against the sign of
+the adder's difference at each comparator edge, the dc deck at tt with
+trapezoidal integration, reltol 1e-3 and a 5 ns ceiling took 15 of 256
+decisions the wrong way, some with 60 mV at the input. The saved waveforms
+show why. One accepted time step of about 0.5 ns spanned the whole clock edge.
+Implicit integration over a step longer than a gate delay settles the whole
+delay line in that step, so the retiming flop's clock (tap 6, about 2.5 ns
+behind CLK in the circuit) rose in the same step as the comparator's clock,
+and the flop kept the previous decision. Gear integration at the same
+tolerance still took 9 wrong decisions. The loop decks now run with reltol
+3e-4, which gave no wrong decision in any run, with ``.option bypass=1`` and a
+20 ns ceiling, which keep the cost near that of the old settings
+(``runs/decisions.md``). Every loop run prints ``wrong_decisions`` and rows
+hold it at 0.
