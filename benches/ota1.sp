@@ -75,17 +75,18 @@ itn 0 outn dc 0 ac {-ti}
 .param tv=1 ti=0
 
 .control
-save v(outp) v(outn) v(vgp) v(vgn) v(vmid) v(y2p) v(y2n) i(vtp) i(vtn) i(vdda)
+save v(outp) v(outn) v(vgp) v(vgn) v(vmid) v(y2p) v(y2n) i(vtp) i(vtn) i(vdda) v(vdda) v(xint.xota.tail) v(xint.xota.t2)
 
 * operating point
 op
 let out_cm_mv = 1000*((v(outp) + v(outn))/2 - v(vmid))
 let vg_mv = 1000*((v(vgp) + v(vgn))/2 - 0.6)
 let idda_ua = -1e6*i(vdda)
-let tail1_margin_mv = 1000*(@m.xint.xota.xmt.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xint.xota.xmt.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let tail2_margin_mv = 1000*(@m.xint.xota.xm16.msky130_fd_pr__nfet_01v8[vds] - @m.xint.xota.xm16.msky130_fd_pr__nfet_01v8[vdsat])
+* tail voltages from nets, because the extracted netlist renumbers its devices
+let tail1_vsd_mv = 1000*(v(vdda) - v(xint.xota.tail))
+let tail2_vds_mv = 1000*v(xint.xota.t2)
 let y2_cm_v = (v(y2p) + v(y2n))/2
-print out_cm_mv vg_mv idda_ua tail1_margin_mv tail2_margin_mv y2_cm_v
+print out_cm_mv vg_mv idda_ua tail1_vsd_mv tail2_vds_mv y2_cm_v
 
 * loop gain: T = (Tv Ti - 1)/(Tv + Ti + 2), from half the differential quantities
 ac dec 20 10 1g

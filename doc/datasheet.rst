@@ -65,24 +65,71 @@ at the samples (``python -m oromixedloop.loop``, 2^17 clocks a run). The ideal
 loop peaks at 88 dB SQNR, overloads near 0.92 of full scale, and keeps every
 integrator output between 24 and 76 % of a 1.7 V supply.
 
-Timing within a clock period (CLK rising at 0):
+Timing within a clock period, from CLK rising at the clock block's input, in
+ns between 50 % crossings, worst of four clocks with 2 mV at the comparator
+(timing bench at ss_cold and ff_cold, ``signoff sim signoff/oromixedloop.toml
+timing``, run folders ``build/benches/timing_ss_cold`` and
+``build/benches/timing_ff_cold`` of commit 3834362's benches). The cells are
+the kit's netlists, which carry no junction areas, with estimated wire loads on
+the clock and phase lines. A copy with junction areas was about 10 % slower
+and had longer margins.
 
 .. list-table::
    :header-rows: 1
 
    * - Event
-     - Time at tt
-   * - comparator fires, Cs stops sampling y1 (ph1e opens first)
-     - 0
-   * - decision retimed (delay line tap 6)
-     - about 2.3 ns (3.2 ns at ss_cold), estimated from the cell delay that the
-       first 18-cell line showed
-   * - DAC window, return-to-zero, both edges from CLK
-     - tap 8 to tap 8 + T/2
-   * - second integrator transfers (phase 2)
-     - CLK high, less about 1.4 ns of non-overlap
-   * - Cs samples y1 (phase 1)
-     - CLK low, less the non-overlap
+     - ss_cold
+     - ff_cold
+   * - ph1e falls (bottom plates open)
+     - 0.19
+     - 0.12
+   * - clkc rises (comparator fires)
+     - 0.48
+     - 0.27
+   * - ph1 and ph1b off
+     - 1.33
+     - 0.78
+   * - decision settled
+     - 1.80
+     - 0.65
+   * - ph2e rises
+     - 3.03
+     - 1.66
+   * - retiming flop clocked (delay line tap 6)
+     - 3.25
+     - 1.77
+   * - DOUT and its complement settled
+     - 3.61
+     - 1.95
+   * - ph2 and ph2b on
+     - 3.78
+     - 2.06
+   * - DAC window opens (dz falls)
+     - 4.40
+     - 2.40
+   * - ph2e falls
+     - T/2 + 0.30
+     - T/2 + 0.17
+   * - ph2 and ph2b off
+     - T/2 + 1.29
+     - T/2 + 0.76
+   * - ph1e rises
+     - T/2 + 2.99
+     - T/2 + 1.65
+   * - DAC window closes (dz rises)
+     - T/2 + 3.73
+     - T/2 + 2.08
+   * - ph1 and ph1b on
+     - T/2 + 3.91
+     - T/2 + 2.10
+   * - window width
+     - 194.75
+     - 195.11
+
+The rows of the timing bench hold four margins above 0.3 ns at both corners:
+the decision before the retiming clock (1.44 and 1.12 ns), DOUT before the
+window opens (0.77 and 0.44 ns), the non-overlap of the phases (1.46 and
+0.74 ns) and the bottom plate first (0.77 and 0.45 ns).
 
 Self-test
 ---------
