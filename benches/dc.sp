@@ -13,8 +13,19 @@ vtest test_mode 0 0
 .option klu reltol=3e-4 bypass=1
 
 .control
-save v(clk) v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.clkc) v(xdut.qp) v(xdut.qn)
+save v(clk) v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.clkc) v(xdut.qp) v(xdut.qn) v(xdut.xdac.vbp_filtered) v(xdut.xdac.vbn_filtered) v(xdut.xdac.vbnc_filtered)
 tran 0.5n 126u 0 20n
+* drift of the DAC's filtered bias lines over the counted clocks, 5 us averages at both ends
+meas tran vbp_start avg v(xdut.xdac.vbp_filtered) from=26u to=31u
+meas tran vbp_end avg v(xdut.xdac.vbp_filtered) from=121u to=126u
+let vbp_drift_mv = 1000*(vbp_end - vbp_start)
+meas tran vbn_start avg v(xdut.xdac.vbn_filtered) from=26u to=31u
+meas tran vbn_end avg v(xdut.xdac.vbn_filtered) from=121u to=126u
+let vbn_drift_mv = 1000*(vbn_end - vbn_start)
+meas tran vbnc_start avg v(xdut.xdac.vbnc_filtered) from=26u to=31u
+meas tran vbnc_end avg v(xdut.xdac.vbnc_filtered) from=121u to=126u
+let vbnc_drift_mv = 1000*(vbnc_end - vbnc_start)
+print vbp_drift_mv vbn_drift_mv vbnc_drift_mv
 set wr_singlescale
 set wr_vecnames
 wrdata loop.txt v(clk) v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.clkc) v(xdut.qp) v(xdut.qn)

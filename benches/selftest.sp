@@ -35,11 +35,22 @@ cdone test_done 0 5p
 .option klu reltol=3e-4 bypass=1
 
 .control
-save v(clk) v(test_sdo) v(test_done) v(test_mode) v(xdut.y1p) v(xdut.y1n) v(dout) v(xdut.clkc) v(xdut.qp) v(xdut.qn)
+save v(clk) v(test_sdo) v(test_done) v(test_mode) v(xdut.y1p) v(xdut.y1n) v(dout) v(xdut.clkc) v(xdut.qp) v(xdut.qn) v(xdut.xdac.vbp_filtered) v(xdut.xdac.vbn_filtered) v(xdut.xdac.vbnc_filtered)
 * The bridges of the co-simulated logic would cut trtol to 1 for the whole circuit and
 * take four times the time points; they carry only logic levels, so the default stays.
 set xtrtol=7
 tran 0.5n 144.53u 0 20n
+* drift of the DAC's filtered bias lines over the counted clocks, 5 us averages at both ends
+meas tran vbp_start avg v(xdut.xdac.vbp_filtered) from=26u to=31u
+meas tran vbp_end avg v(xdut.xdac.vbp_filtered) from=139.5u to=144.5u
+let vbp_drift_mv = 1000*(vbp_end - vbp_start)
+meas tran vbn_start avg v(xdut.xdac.vbn_filtered) from=26u to=31u
+meas tran vbn_end avg v(xdut.xdac.vbn_filtered) from=139.5u to=144.5u
+let vbn_drift_mv = 1000*(vbn_end - vbn_start)
+meas tran vbnc_start avg v(xdut.xdac.vbnc_filtered) from=26u to=31u
+meas tran vbnc_end avg v(xdut.xdac.vbnc_filtered) from=139.5u to=144.5u
+let vbnc_drift_mv = 1000*(vbnc_end - vbnc_start)
+print vbp_drift_mv vbn_drift_mv vbnc_drift_mv
 let y1 = v(xdut.y1p) - v(xdut.y1n)
 meas tran y1_mean avg y1 from=40u to=130u
 let y1_mean_mv = y1_mean*1000

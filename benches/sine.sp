@@ -14,8 +14,19 @@ vtest test_mode 0 0
 .option klu reltol=3e-4 bypass=1
 
 .control
-save v(clk) v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.clkc) v(xdut.qp) v(xdut.qn) v(vdda) i(vdda)
+save v(clk) v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.clkc) v(xdut.qp) v(xdut.qn) v(vdda) i(vdda) v(xdut.xdac.vbp_filtered) v(xdut.xdac.vbn_filtered) v(xdut.xdac.vbnc_filtered)
 tran 0.5n 201u 0 20n
+* drift of the DAC's filtered bias lines over the counted clocks, 5 us averages at both ends
+meas tran vbp_start avg v(xdut.xdac.vbp_filtered) from=26u to=31u
+meas tran vbp_end avg v(xdut.xdac.vbp_filtered) from=196u to=201u
+let vbp_drift_mv = 1000*(vbp_end - vbp_start)
+meas tran vbn_start avg v(xdut.xdac.vbn_filtered) from=26u to=31u
+meas tran vbn_end avg v(xdut.xdac.vbn_filtered) from=196u to=201u
+let vbn_drift_mv = 1000*(vbn_end - vbn_start)
+meas tran vbnc_start avg v(xdut.xdac.vbnc_filtered) from=26u to=31u
+meas tran vbnc_end avg v(xdut.xdac.vbnc_filtered) from=196u to=201u
+let vbnc_drift_mv = 1000*(vbnc_end - vbnc_start)
+print vbp_drift_mv vbn_drift_mv vbnc_drift_mv
 let panalog = -v(vdda)*i(vdda)
 meas tran analog_power_w avg panalog from=25u to=199.9u
 let analog_power_mw = analog_power_w*1000

@@ -7,24 +7,64 @@ XRPD vdda spd vss sky130_fd_pr__res_high_po_1p41 l=19.64
 XMPD vbpcd ibdac spd spd sky130_fd_pr__pfet_01v8_lvt w=120 l=8 nf=1 ad=34.8 as=34.8 pd=240.6 ps=240.6 m=8
 XMPDC ibdac vbpc vbpcd vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8
 
+* unit gate filters
+* The noise of the reference and of every bias diode reaches all units in the same sense, so
+* each line reaches the units through a pseudo-resistor (37 GOhm at ss_hot) onto a MIM to its
+* rail. The MIM must outweigh the unit gates, whose capacitance goes to the units' own sources:
+* a gate held only by them follows the sources and loses the degeneration.
+* The PMOS devices sit in n-wells tied to the unfiltered node, and XMBP in an isolated p-well
+* (deep n-well) tied to ibdac, so no junction on a filtered node carries a bias: leakage, and
+* ngspice's gmin across each junction, have nothing to push against behind the pseudo-resistor.
+* XMBP is NMOS because ibdac sits at 0.64 V at ss_cold, where a PMOS bypass barely conducts.
+XMFP vbp_filtered ibdac ibdac ibdac sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMBP vbp_filtered release_n ibdac ibdac sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCFP vbp_filtered vdda sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=16
+XMFN vbn_filtered vbn vbn vbn sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMBN vbn_filtered release_p vbn vbn sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XCFN vbn_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=24
+XMFC vbnc_filtered vbnc vbnc vbnc sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMBC vbnc_filtered release_p vbnc vbnc sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCFC vbnc_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
+
+* reset bypass release
+* While rst_n is low the bypasses short the pseudo-resistors. They open over 5 to 8 us after
+* rst_n rises, so the lines still follow the reference's last settling at ss_cold, and the slow
+* edge injects little charge. Weak bias copies ramp release_p up and release_n down.
+XMIP_rst rst_b rst_n vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIN_rst rst_b rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMRC1 rc1 ibdac vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRC2 rc2 ibdac rc1 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRC3 rc3 ibdac rc2 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRC4 rc ibdac rc3 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRP release_p rst_b rc vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRN release_p rst_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCRP vss release_p vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMSC1 sc vbn sc1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSC2 sc1 vbn sc2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSC3 sc2 vbn sc3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSC4 sc3 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN release_n rst_n sc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP release_n rst_n vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCRN vdda release_n vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
 * source units of Idac/8 (7.8 uA), each its own instance for the common-centroid array
 * 38.4 kOhm (0.3 V) under W=120 L=8: the resistor sets the unit's noise and holds its flicker down
 XRPS1 vdda ps1 vss sky130_fd_pr__res_high_po_0p35 l=37.63
-XMPS1 pc ibdac ps1 ps1 sky130_fd_pr__pfet_01v8_lvt w=120 l=8 nf=1 ad=34.8 as=34.8 pd=240.6 ps=240.6
+XMPS1 pc vbp_filtered ps1 ps1 sky130_fd_pr__pfet_01v8_lvt w=120 l=8 nf=1 ad=34.8 as=34.8 pd=240.6 ps=240.6
 XRPS2 vdda ps2 vss sky130_fd_pr__res_high_po_0p35 l=37.63
-XMPS2 pc ibdac ps2 ps2 sky130_fd_pr__pfet_01v8_lvt w=120 l=8 nf=1 ad=34.8 as=34.8 pd=240.6 ps=240.6
+XMPS2 pc vbp_filtered ps2 ps2 sky130_fd_pr__pfet_01v8_lvt w=120 l=8 nf=1 ad=34.8 as=34.8 pd=240.6 ps=240.6
 XRPS3 vdda ps3 vss sky130_fd_pr__res_high_po_0p35 l=37.63
-XMPS3 pc ibdac ps3 ps3 sky130_fd_pr__pfet_01v8_lvt w=120 l=8 nf=1 ad=34.8 as=34.8 pd=240.6 ps=240.6
+XMPS3 pc vbp_filtered ps3 ps3 sky130_fd_pr__pfet_01v8_lvt w=120 l=8 nf=1 ad=34.8 as=34.8 pd=240.6 ps=240.6
 XRPS4 vdda ps4 vss sky130_fd_pr__res_high_po_0p35 l=37.63
-XMPS4 pc ibdac ps4 ps4 sky130_fd_pr__pfet_01v8_lvt w=120 l=8 nf=1 ad=34.8 as=34.8 pd=240.6 ps=240.6
+XMPS4 pc vbp_filtered ps4 ps4 sky130_fd_pr__pfet_01v8_lvt w=120 l=8 nf=1 ad=34.8 as=34.8 pd=240.6 ps=240.6
 XRPS5 vdda ps5 vss sky130_fd_pr__res_high_po_0p35 l=37.63
-XMPS5 pc ibdac ps5 ps5 sky130_fd_pr__pfet_01v8_lvt w=120 l=8 nf=1 ad=34.8 as=34.8 pd=240.6 ps=240.6
+XMPS5 pc vbp_filtered ps5 ps5 sky130_fd_pr__pfet_01v8_lvt w=120 l=8 nf=1 ad=34.8 as=34.8 pd=240.6 ps=240.6
 XRPS6 vdda ps6 vss sky130_fd_pr__res_high_po_0p35 l=37.63
-XMPS6 pc ibdac ps6 ps6 sky130_fd_pr__pfet_01v8_lvt w=120 l=8 nf=1 ad=34.8 as=34.8 pd=240.6 ps=240.6
+XMPS6 pc vbp_filtered ps6 ps6 sky130_fd_pr__pfet_01v8_lvt w=120 l=8 nf=1 ad=34.8 as=34.8 pd=240.6 ps=240.6
 XRPS7 vdda ps7 vss sky130_fd_pr__res_high_po_0p35 l=37.63
-XMPS7 pc ibdac ps7 ps7 sky130_fd_pr__pfet_01v8_lvt w=120 l=8 nf=1 ad=34.8 as=34.8 pd=240.6 ps=240.6
+XMPS7 pc vbp_filtered ps7 ps7 sky130_fd_pr__pfet_01v8_lvt w=120 l=8 nf=1 ad=34.8 as=34.8 pd=240.6 ps=240.6
 XRPS8 vdda ps8 vss sky130_fd_pr__res_high_po_0p35 l=37.63
-XMPS8 pc ibdac ps8 ps8 sky130_fd_pr__pfet_01v8_lvt w=120 l=8 nf=1 ad=34.8 as=34.8 pd=240.6 ps=240.6
+XMPS8 pc vbp_filtered ps8 ps8 sky130_fd_pr__pfet_01v8_lvt w=120 l=8 nf=1 ad=34.8 as=34.8 pd=240.6 ps=240.6
 
 * one cascode and one switch set for the eight units
 * Sharing them changes no unit current and removes 45 switching devices from every loop run.
@@ -36,60 +76,59 @@ XMSPZ vcm gz pd vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9
 * sink units of Idac/8
 * 25.6 kOhm (0.2 V), as much as the 0.6 V virtual ground leaves; W=64 L=16 for flicker
 XRNS1 ns1 vss vss sky130_fd_pr__res_high_po_0p35 l=24.76
-XMNS1 nc vbn ns1 vss sky130_fd_pr__nfet_01v8 w=64 l=16 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XMNS1 nc vbn_filtered ns1 vss sky130_fd_pr__nfet_01v8 w=64 l=16 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
 XRNS2 ns2 vss vss sky130_fd_pr__res_high_po_0p35 l=24.76
-XMNS2 nc vbn ns2 vss sky130_fd_pr__nfet_01v8 w=64 l=16 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XMNS2 nc vbn_filtered ns2 vss sky130_fd_pr__nfet_01v8 w=64 l=16 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
 XRNS3 ns3 vss vss sky130_fd_pr__res_high_po_0p35 l=24.76
-XMNS3 nc vbn ns3 vss sky130_fd_pr__nfet_01v8 w=64 l=16 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XMNS3 nc vbn_filtered ns3 vss sky130_fd_pr__nfet_01v8 w=64 l=16 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
 XRNS4 ns4 vss vss sky130_fd_pr__res_high_po_0p35 l=24.76
-XMNS4 nc vbn ns4 vss sky130_fd_pr__nfet_01v8 w=64 l=16 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XMNS4 nc vbn_filtered ns4 vss sky130_fd_pr__nfet_01v8 w=64 l=16 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
 XRNS5 ns5 vss vss sky130_fd_pr__res_high_po_0p35 l=24.76
-XMNS5 nc vbn ns5 vss sky130_fd_pr__nfet_01v8 w=64 l=16 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XMNS5 nc vbn_filtered ns5 vss sky130_fd_pr__nfet_01v8 w=64 l=16 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
 XRNS6 ns6 vss vss sky130_fd_pr__res_high_po_0p35 l=24.76
-XMNS6 nc vbn ns6 vss sky130_fd_pr__nfet_01v8 w=64 l=16 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XMNS6 nc vbn_filtered ns6 vss sky130_fd_pr__nfet_01v8 w=64 l=16 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
 XRNS7 ns7 vss vss sky130_fd_pr__res_high_po_0p35 l=24.76
-XMNS7 nc vbn ns7 vss sky130_fd_pr__nfet_01v8 w=64 l=16 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XMNS7 nc vbn_filtered ns7 vss sky130_fd_pr__nfet_01v8 w=64 l=16 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
 XRNS8 ns8 vss vss sky130_fd_pr__res_high_po_0p35 l=24.76
-XMNS8 nc vbn ns8 vss sky130_fd_pr__nfet_01v8 w=64 l=16 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMNC nd vbnc nc vss sky130_fd_pr__nfet_01v8 w=128 l=1 nf=8 ad=23.2 as=27.84 pd=138.32 ps=165.98
+XMNS8 nc vbn_filtered ns8 vss sky130_fd_pr__nfet_01v8 w=64 l=16 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XMNC nd vbnc_filtered nc vss sky130_fd_pr__nfet_01v8 w=128 l=1 nf=8 ad=23.2 as=27.84 pd=138.32 ps=165.98
 XMSNP nd gp vgp vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 XMSNN nd gn vgn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 XMSNZ nd gz vcm vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 
-* test units, into vgp and out of vgn while test_mode is high
-* XMPE9 and XMNE9 cut both units off outside test mode, where they only fed vcm.
+* test units, into vgp and out of vgn while test_mode is high, into vcm otherwise
 XRPS9 vdda ps9 vss sky130_fd_pr__res_high_po_0p35 l=37.63
-XMPS9 pe9 ibdac ps9 ps9 sky130_fd_pr__pfet_01v8_lvt w=120 l=8 nf=1 ad=34.8 as=34.8 pd=240.6 ps=240.6
-XMPE9 pc9 tmb pe9 vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPS9 pc9 vbp_filtered ps9 ps9 sky130_fd_pr__pfet_01v8_lvt w=120 l=8 nf=1 ad=34.8 as=34.8 pd=240.6 ps=240.6
 XMPC9 pd9 vbpc pc9 vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMSPT9 vgp gt pd9 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSPZ9 vcm gtz pd9 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRNS9 ns9 vss vss sky130_fd_pr__res_high_po_0p35 l=24.76
-XMNS9 ne9 vbn ns9 vss sky130_fd_pr__nfet_01v8 w=64 l=16 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XMNE9 nc9 gt ne9 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNC9 nd9 vbnc nc9 vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMNS9 nc9 vbn_filtered ns9 vss sky130_fd_pr__nfet_01v8 w=64 l=16 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XMNC9 nd9 vbnc_filtered nc9 vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMSNT9 nd9 gt vgn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSNZ9 nd9 gtz vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* NMOS bias, a full Idac copy of eight source units into a cascoded diode of eight sink units
-* At full current the branch's 4kT/R stays below the sink units' own noise (noise attempt 3).
-* The copy is not cascoded, so the diode loop cannot start in a zero-current state.
+* NMOS bias, a full Idac copy of eight source units into a diode of eight sink units
+* The filter keeps this branch's noise off the units; its full current lets vbn recover from
+* the reference's start-up overshoot before reset ends. Neither side is cascoded, so the loop
+* has no zero-current state and the diode can pull vbn down quickly.
 XRPB vdda spb vss sky130_fd_pr__res_high_po_1p41 l=19.64
 XMPB vbn ibdac spb spb sky130_fd_pr__pfet_01v8_lvt w=120 l=8 nf=1 ad=34.8 as=34.8 pd=240.6 ps=240.6 m=8
 XRND snd vss vss sky130_fd_pr__res_high_po_1p41 l=12.69
-XMND vbnx vbn snd vss sky130_fd_pr__nfet_01v8 w=64 l=16 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 m=8
-XMNDC vbn vbnc vbnx vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8
+XMND vbn vbn snd vss sky130_fd_pr__nfet_01v8 w=64 l=16 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 m=8
 
-* cascode gate bias, 0.5 uA each into weak diodes
-* The weak diodes drop 0.1 to 0.15 V more than a unit, which is the main devices' Vds
-XRPW vdda spw vss sky130_fd_pr__res_high_po_0p35 l=613.6
-XMPW vbnc ibdac spw spw sky130_fd_pr__pfet_01v8_lvt w=7.5 l=8 nf=1 ad=2.18 as=2.18 pd=15.58 ps=15.58
-XRNWD snwd vss vss sky130_fd_pr__res_high_po_0p35 l=530
-XMNWD vbnc vbnc snwd vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRNW snw vss vss sky130_fd_pr__res_high_po_0p35 l=396
-XMNW vbpc vbn snw vss sky130_fd_pr__nfet_01v8 w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRPWD vdda spwd vss sky130_fd_pr__res_high_po_0p35 l=1412
-XMPWD vbpc vbpc spwd spwd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* cascode gate bias
+* vbnc takes 16 uA so that it settles, through its filter capacitor, before reset ends. It
+* splits the sink's headroom between unit and cascode (64 and 92 mV at ss_hot), so that the
+* cascode stays saturated through the 80 mV dips of nd on window edges. vbpc takes 2 uA.
+XRPW vdda spw vss sky130_fd_pr__res_high_po_1p41 l=76.7
+XMPW vbnc ibdac spw spw sky130_fd_pr__pfet_01v8_lvt w=240 l=8 nf=2 ad=34.8 as=69.6 pd=240.58 ps=481.16
+XRNWD snwd vss vss sky130_fd_pr__res_high_po_1p41 l=60
+XMNWD vbnc vbnc snwd vss sky130_fd_pr__nfet_01v8 w=13.44 l=8 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
+XRNW snw vss vss sky130_fd_pr__res_high_po_0p35 l=99
+XMNW vbpc vbn_filtered snw vss sky130_fd_pr__nfet_01v8 w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRPWD vdda spwd vss sky130_fd_pr__res_high_po_0p35 l=353
+XMPWD vbpc vbpc spwd spwd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * switch drivers
 * The last stage turns a switch on fast and off slowly (strong pull-up, weak pull-down),
@@ -136,3 +175,21 @@ XMI1N_gtz gtz gt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=
 * - Halving the cascode bias currents without rescaling the weak diodes moved vbpc to 0.61 V
 *   and left the source units 0.15 V of Vds. Their cascode gate noise then reached the output
 *   (7 uV). The diode resistors were lengthened to restore vbpc to 0.46 V at tt.
+* - With the ibdac and vbn lines filtered and only the unit gates as capacitance, the noise
+*   row read 22.5 uV at ss_hot (noise attempt 4). The gates followed the units' sources, and
+*   the sink cascode's source coupled onto the line through the units' Cgd (0.6 pF each at
+*   220 mV of Vds), carrying the flicker of the 0.5 uA vbnc diode. MIM capacitors to the rails
+*   and a filtered vbnc line fixed both.
+* - The test units, cut off outside test mode, sat in triode with 7 pF from gate to their
+*   resistor nodes and put that resistor noise on the lines (2.0 and 1.4 uV). They now run all
+*   the time and feed vcm outside test mode.
+* - The first filters froze the lines at wrong values when rst_n rose in a loop run at ss_hot
+*   (vbnc_filtered at 0.17 V, sinks off). The 0.5 uA cascode bias could not charge its filter
+*   capacitor, and the PMOS bypasses hardly conducted at low line voltages through the
+*   reference's start-up overshoot. vbnc now takes 16 uA and vbpc 2 uA, the P line has an NMOS
+*   bypass, the N line a wider one, and the bypasses open slowly.
+* - The NMOS diode's cascode pushed the diode into triode while vbn came down from the start-up
+*   overshoot, so vbn settled after reset ended. It was removed; the sinks run 0.4% below the
+*   sources.
+* - A W=0.42 L=20 nfet fell in a bin whose Pclm is negative at ss_hot, and ngspice stopped.
+*   The release ramps use series stacks of L=8 instead.

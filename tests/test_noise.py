@@ -1,58 +1,140 @@
 import math
 
+import numpy as np
 import pytest
 
 from oromixedloop import MeasurementError
 from oromixedloop import noise
 
-MOS = "msky130_fd_pr__pfet_01v8_lvt"
+MOS = "msky130_fd_pr__nfet_01v8"
 
-OPERATING_POINT = {"v(vgp)": 0.6004, "v(vgn)": 0.5998, "v(outp)": 0.905, "v(outn)": 0.904, "v(vmid)": 0.9}
+# 4kTR of a 16 kOhm resistor at 300 K, in V^2/Hz
+RESISTOR = 4 * 1.380649e-23 * 300 * 16e3
 
+# a grid that starts below 20 Hz and ends above 10 kHz without landing on either edge
+FREQUENCY = np.logspace(math.log10(15), math.log10(12e3), 41)
 
-def integrator_lines():
-    # four Rs units of 1 uV and two OTA devices of 2 uV, with ngspice's component entries
-    lines = []
-    for unit in range(1, 5):
-        lines += [f"inoise_total_r.xint.xrs{unit}.x0.rbody = 1e-06", f"inoise_total_r.xint.xrs{unit}.x0.rbody_thermal = 1e-06"]
-    for device in ("xm1", "xm2"):
-        lines += [f"inoise_total.m.xint.xota.{device}.{MOS} = 2e-06", f"inoise_total.m.xint.xota.{device}.{MOS}.1overf = 1.9e-06",
-                  f"inoise_total.m.xint.xota.{device}.{MOS}.id = 6e-07"]
-    lines += ["inoise_total_rinp = 3e-07", "inoise_total_rinp_thermal = 3e-07"]
-    total = math.sqrt(4 * 1e-12 + 2 * 4e-12 + 9e-14)
-    return [f"inoise_total = {total:.10e}", f"onoise_total = {total * 1e3:.10e}"] + lines
+OPERATING_POINT = {
+    "v(vgp)": 0.6004, "v(vgn)": 0.5998, "v(outp)": 0.905, "v(outn)": 0.904, "v(vmid)": 0.9,
+    "dac_source_unit_vds_mv": 130.0, "dac_source_cascode_vds_mv": 320.0, "dac_source_switch_vds_mv": -190.0,
+    "dac_sink_unit_vds_mv": 110.0, "dac_sink_cascode_vds_mv": 75.0, "dac_sink_switch_vds_mv": -200.0,
+    "dac_vbp_filter_offset_uv": -0.01, "dac_vbn_filter_offset_uv": 0.03, "dac_vbnc_filter_offset_uv": -0.03,
+}
 
 
-def dac_lines():
-    # 0.1 nA from the DAC and 0.2 nA from its reference
-    total = math.sqrt(1e-20 + 4e-20)
-    return [f"onoise_total = {total:.10e}", f"onoise_total.m.xdac2.xmns1.{MOS} = 1e-10", f"onoise_total.m.xdac2.xmns1.{MOS}.1overf = 9e-11",
-            f"onoise_total.m.xref2.xma3.{MOS} = 2e-10", "onoise_total_r.xref2.xrp0a.x0.rbody = 1e-16"]
+def integrator_table(gain):
+    # Rs as one 16 kOhm resistor and the OTA as a second source of half its density, each
+    # with ngspice's component entries, through the given voltage gain
+    rs = np.sqrt(RESISTOR) * gain
+    ota = rs / 2
+    return {
+        "frequency": FREQUENCY,
+        "inoise_spectrum": np.sqrt(RESISTOR * 1.25) * np.ones_like(FREQUENCY),
+        "onoise_spectrum": np.sqrt(rs**2 + ota**2),
+        "onoise_r.xint.xrs1.x0.rbody": rs,
+        "onoise_r.xint.xrs1.x0.rbody_thermal": rs,
+        "onoise_r.xint.xrs1.x0.rbody_1overf": 0 * rs,
+        f"onoise.m.xint.xota.xm1.{MOS}": ota,
+        f"onoise.m.xint.xota.xm1.{MOS}.id": ota,
+        f"onoise.m.xint.xota.xm1.{MOS}.1overf": 0 * ota,
+    }
 
 
-def values(lines):
-    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
+def dac_table():
+    # 1 pA/rtHz from a sink unit and 2 pA/rtHz from the DAC's reference, sensed at 1 V per A
+    unit = 1e-12 * np.ones_like(FREQUENCY)
+    return {
+        "frequency": FREQUENCY,
+        "inoise_spectrum": unit,
+        "onoise_spectrum": np.sqrt(5) * unit,
+        f"onoise.m.xdac2.xmns1.{MOS}": unit,
+        f"onoise.m.xdac2.xmns1.{MOS}.1overf": unit / 3,
+        "onoise_rrefsrc2": 2 * unit,
+    }
 
 
-def figures(operating_point=OPERATING_POINT, input_resistance=40e3):
-    return noise.input_referred(dict(operating_point), values(integrator_lines()), values(dac_lines()), input_resistance)
+def flat(frequency):
+    return np.full_like(frequency, 10.0)
 
 
-def test_known_shares():
+def integrating(frequency):
+    return 1e3 / frequency
+
+
+def figures(operating_point=OPERATING_POINT, gain=flat, input_resistance=40e3):
+    return noise.input_referred(dict(operating_point), integrator_table(gain(FREQUENCY)), dac_table(), input_resistance)
+
+
+def test_band_power_of_a_resistor_through_a_flat_gain():
+    assert noise.band_power(FREQUENCY, np.full_like(FREQUENCY, math.sqrt(RESISTOR))) == pytest.approx(RESISTOR * 9980, rel=1e-9)
+
+
+def test_band_power_of_a_resistor_through_an_integrating_gain():
+    density = math.sqrt(RESISTOR) * integrating(FREQUENCY)
+    expected = RESISTOR * 1e6 * (1 / 20 - 1 / 10e3)
+    assert noise.band_power(FREQUENCY, density) == pytest.approx(expected, rel=1e-9)
+
+
+def test_band_power_of_flicker_noise():
+    density = np.sqrt(RESISTOR * 1e3 / FREQUENCY)
+    assert noise.band_power(FREQUENCY, density) == pytest.approx(RESISTOR * 1e3 * math.log(500), rel=1e-9)
+
+
+@pytest.mark.parametrize("grid", [
+    20 * 10 ** (np.arange(27) / 10),   # dec 10 from 20 Hz stops at 7,962 Hz
+    np.logspace(math.log10(25), 4.2, 30),
+])
+def test_band_power_fails_on_a_grid_short_of_the_band(grid):
+    with pytest.raises(MeasurementError):
+        noise.band_power(grid, np.ones_like(grid))
+
+
+def test_band_power_fails_on_a_grid_out_of_order():
+    grid = FREQUENCY.copy()
+    grid[[5, 6]] = grid[[6, 5]]
+    with pytest.raises(MeasurementError):
+        noise.band_power(grid, np.ones_like(grid))
+
+
+@pytest.mark.parametrize("gain", [flat, integrating])
+def test_resistor_referred_to_the_input(gain):
+    result = figures(gain=gain)
+    rs = math.sqrt(RESISTOR * 9980) * 1e6
+    assert rs == pytest.approx(1.6265, rel=1e-3)
+    assert result["noise_rs_uv"] == pytest.approx(rs, rel=1e-6)
+    assert result["noise_ota_uv"] == pytest.approx(rs / 2, rel=1e-6)
+
+
+def test_dac_current_referred_through_half_the_input_resistance_at_half_duty():
     result = figures()
-    # the DAC current is referred through half of 40 kOhm at half duty
     referral = 20e3 * math.sqrt(0.5)
-    assert result["noise_rs_uv"] == pytest.approx(2.0, rel=1e-3)
-    assert result["noise_ota_uv"] == pytest.approx(2 * math.sqrt(2), rel=1e-3)
-    assert result["noise_source_uv"] == pytest.approx(0.3, rel=1e-3)
-    assert result["noise_dac_uv"] == pytest.approx(1e-10 * referral * 1e6, rel=1e-3)
-    assert result["noise_ref_uv"] == pytest.approx(2e-10 * referral * 1e6, rel=1e-3)
-    expected = math.sqrt(4 + 8 + 0.09 + 5e-20 * referral**2 * 1e12)
-    assert result["noise_uv"] == pytest.approx(expected, rel=1e-3)
+    assert result["noise_dac_uv"] == pytest.approx(1e-12 * referral * math.sqrt(9980) * 1e6, rel=1e-6)
+    assert result["noise_ref_uv"] == pytest.approx(2 * result["noise_dac_uv"], rel=1e-6)
+    assert figures(input_resistance=80e3)["noise_dac_uv"] == pytest.approx(2 * result["noise_dac_uv"], rel=1e-6)
 
 
-def test_referral_follows_the_input_resistance():
-    assert figures(input_resistance=80e3)["noise_dac_uv"] == pytest.approx(2 * figures()["noise_dac_uv"], rel=1e-6)
+def test_extracted_integrator_names_fall_in_their_shares():
+    table = integrator_table(flat(FREQUENCY))
+    renamed = {"onoise_r.xint.xrs1.x0.rbody": "onoise_r.xint.x178.x0.rbody",
+               f"onoise.m.xint.xota.xm1.{MOS}": f"onoise.m.xint.x3.{MOS}"}
+    table = {renamed.get(name, name): values for name, values in table.items()}
+    result = noise.input_referred(dict(OPERATING_POINT), table, dac_table(), 40e3)
+    assert result["noise_rs_uv"] == pytest.approx(figures()["noise_rs_uv"], rel=1e-9)
+    assert result["noise_ota_uv"] == pytest.approx(figures()["noise_ota_uv"], rel=1e-9)
+    assert result["noise_rest_uv"] == 0
+
+
+def test_total_is_the_power_sum_of_the_shares():
+    result = figures()
+    shares = [value for name, value in result.items() if name.startswith("noise_") and name != "noise_uv"]
+    assert result["noise_uv"] == pytest.approx(math.sqrt(sum(value**2 for value in shares)), rel=1e-9)
+    assert result["noise_rest_uv"] == 0
+
+
+def test_operating_point_figures_are_passed_on():
+    result = figures()
+    assert result["dac_sink_cascode_vds_mv"] == 75.0
+    assert result["dac_vbn_filter_offset_uv"] == 0.03
 
 
 @pytest.mark.parametrize("node, value", [("v(vgp)", 0.612), ("v(vgn)", 0.612), ("v(vgp)", 0.588), ("v(vgn)", 0.588),
@@ -68,13 +150,32 @@ def test_output_off_fails_on_either_side(outp, outn):
         figures({**OPERATING_POINT, "v(outp)": outp, "v(outn)": outn})
 
 
+@pytest.mark.parametrize("name", noise.SATURATED)
+def test_device_out_of_saturation_fails(name):
+    with pytest.raises(MeasurementError):
+        figures({**OPERATING_POINT, name: -5.0})
+
+
+def test_switches_in_triode_pass():
+    figures({**OPERATING_POINT, "dac_source_switch_vds_mv": -300.0, "dac_sink_switch_vds_mv": -300.0})
+
+
+@pytest.mark.parametrize("name", noise.FILTER_OFFSETS)
+@pytest.mark.parametrize("offset", [350.0, -350.0])
+def test_filtered_line_off_its_diode_fails(name, offset):
+    with pytest.raises(MeasurementError):
+        figures({**OPERATING_POINT, name: offset})
+
+
 def test_operating_point_within_limits_passes():
-    figures({**OPERATING_POINT, "v(vgp)": 0.609, "v(vgn)": 0.591, "v(outp)": 0.948, "v(outn)": 0.852})
+    figures({**OPERATING_POINT, "v(vgp)": 0.609, "v(vgn)": 0.591, "v(outp)": 0.948, "v(outn)": 0.852,
+             "dac_vbp_filter_offset_uv": 290.0, "dac_vbn_filter_offset_uv": -290.0})
 
 
-def test_missing_node_fails():
+@pytest.mark.parametrize("name", ["v(vgn)", "dac_sink_unit_vds_mv", "dac_vbnc_filter_offset_uv"])
+def test_missing_operating_point_value_fails(name):
     point = dict(OPERATING_POINT)
-    del point["v(vgn)"]
+    del point[name]
     with pytest.raises(MeasurementError):
         figures(point)
 
@@ -85,32 +186,45 @@ def test_bad_input_resistance_fails(resistance):
         figures(input_resistance=resistance)
 
 
-def test_contributions_must_add_up():
-    integrator = values(integrator_lines())
-    integrator["inoise_total"] *= 2
+def test_devices_must_add_up_to_the_total():
+    table = integrator_table(flat(FREQUENCY))
+    table["onoise_spectrum"] = table["onoise_spectrum"] * 1.1
     with pytest.raises(MeasurementError):
-        noise.input_referred(OPERATING_POINT, integrator, values(dac_lines()), 40e3)
+        noise.input_referred(OPERATING_POINT, table, dac_table(), 40e3)
 
 
-def test_run_without_device_contributions_fails():
+def test_table_without_device_densities_fails():
     with pytest.raises(MeasurementError):
-        noise.device_totals({"onoise_total": 1e-9}, "onoise_total")
+        noise.device_spectra({"frequency": FREQUENCY, "onoise_spectrum": np.ones_like(FREQUENCY)})
+
+
+def test_table_without_input_density_fails():
+    table = integrator_table(flat(FREQUENCY))
+    del table["inoise_spectrum"]
+    with pytest.raises(MeasurementError):
+        noise.input_referred(OPERATING_POINT, table, dac_table(), 40e3)
+
+
+def write_table(path, table, garble=False):
+    names = ["frequency"] + [name for name in table if name != "frequency"]
+    lines = [" ".join(names)]
+    for row in range(len(FREQUENCY)):
+        lines.append(" ".join(f"{table[name][row]:.10e}" for name in names))
+    if garble:
+        lines[3] = lines[3].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
 
 
 def write_run(folder, garble=None, leave_out=None):
     files = {
-        "noise_op.txt": [f"{name} = {value}" for name, value in OPERATING_POINT.items()],
-        "noise_integrator.txt": integrator_lines(),
-        "noise_dac.txt": dac_lines(),
-        "noise_input.txt": ["input_resistance = 4.0e+04"],
+        "noise_op.txt": lambda path: path.write_text("".join(f"{name} = {value}\n" for name, value in OPERATING_POINT.items())),
+        "noise_integrator.txt": lambda path: write_table(path, integrator_table(flat(FREQUENCY)), garble == path.name),
+        "noise_dac.txt": lambda path: write_table(path, dac_table(), garble == path.name),
+        "noise_input.txt": lambda path: path.write_text("input_resistance = 4.0e+04\n"),
     }
-    for name, lines in files.items():
-        if name == leave_out:
-            continue
-        text = "\n".join(lines) + "\n"
-        if name == garble:
-            text = text.replace("e-06", "e-0x", 1)
-        (folder / name).write_text(text)
+    for name, write in files.items():
+        if name != leave_out:
+            write(folder / name)
 
 
 def test_main_prints_figures(tmp_path, monkeypatch, capsys):
@@ -119,7 +233,8 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     assert noise.main() == 0
     printed = capsys.readouterr().out
     assert "estimate from .noise" in printed
-    assert "noise_uv = " in printed
+    assert "noise_rs_uv = 1.627" in printed
+    assert "dac_sink_cascode_vds_mv = 75" in printed
 
 
 @pytest.mark.parametrize("name", ["noise_op.txt", "noise_integrator.txt", "noise_dac.txt", "noise_input.txt"])
@@ -129,8 +244,17 @@ def test_main_fails_on_a_missing_file(tmp_path, monkeypatch, name):
     assert noise.main() == 1
 
 
-def test_main_fails_on_a_garbled_file(tmp_path, monkeypatch, capsys):
-    write_run(tmp_path, garble="noise_integrator.txt")
+@pytest.mark.parametrize("name", ["noise_integrator.txt", "noise_dac.txt"])
+def test_main_fails_on_a_garbled_table(tmp_path, monkeypatch, capsys, name):
+    write_run(tmp_path, garble=name)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert noise.main() == 1
     assert "noise_uv" not in capsys.readouterr().out
+
+
+def test_main_fails_on_a_garbled_operating_point(tmp_path, monkeypatch):
+    write_run(tmp_path)
+    path = tmp_path / "noise_op.txt"
+    path.write_text(path.read_text().replace("= 0.6004", "= 0.6O04"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert noise.main() == 1

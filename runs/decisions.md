@@ -20,7 +20,7 @@ than 1 mV at the comparator's clock edge.
 | v1 | gear | 5 ns | tt | 77,613 / 22,320 | 1,024 | 9 | 0.6211 | 36.88 / 64.89 | -13.36 |
 | v2 | reltol 1e-4 | 5 ns | tt | 141,262 / 49,087 | 1,764 | 0 | 0.6211 | 38.76 / 62.85 | -11.81 |
 | v3 | gear, bypass | 20 ns | tt | 63,828 / 22,718 | 664 | 9 | 0.6211 | 25.09 / 76.44 | -13.22 |
-| v4 | gear, reltol 1e-4 | 2 ns | tt | timed out at 30 minutes | | | | | |
+| v4 | gear, reltol 1e-4 | 2 ns | tt | 228,114 / 71,072 | 2,957 | 0 | 0.6211 | 39.09 / 62.86 | -11.87 |
 | v5 | reltol 1e-4, bypass | 20 ns | tt | 127,373 / 49,531 | 1,237 | 0 | 0.6211 | 38.35 / 63.39 | -12.82 |
 | v6 | reltol 3e-4, bypass | 20 ns | tt | 75,622 / 27,640 | 648 | 0 | 0.6211 | 38.42 / 63.52 | -12.66 |
 | v7 | trtol 1, bypass | 20 ns | tt | 108,796 / 42,166 | 860 | 0 | 0.6211 | 38.77 / 63.22 | -11.79 |
@@ -30,7 +30,10 @@ than 1 mV at the comparator's clock edge.
 | v9 | reltol 5e-4, bypass | 20 ns | ss_cold | 59,666 | 804 | 0 | 0.6211 | 39.66 / 61.38 | -9.30 |
 | v9 | reltol 5e-4, bypass | 20 ns | ff_cold | 58,967 | 901 | 1 | 0.6211 | 36.03 / 65.46 | -15.84 |
 
-The runs at reltol 1e-4 (v2, v5, v8) are the tight reference. Every setting
+v4 passed the bench's 30-minute limit under `signoff sim`; its row comes from
+the same deck run again by hand with ngspice in its run folder, with signoff's
+start-up file. The runs at reltol 1e-4 (v2, v4, v5, v8) are the tight
+reference. Every setting
 that takes no wrong decision agrees with them within 0.9 % of the supply on the
 swings and 2 mV on the mean of y1, while the settings that take wrong
 decisions read the lowest output 7 to 13 % of the supply lower, because a

@@ -1,6 +1,8 @@
 # Noise row: design attempts
 
-The noise row is the input-referred noise of the first integrator with its DAC, 20 Hz to 10 kHz with flicker, from the noise testbench at ss_hot. The limit is 8 uV and the stretch goal 5 uV. The testbench refers the steered DAC's differential current noise to the input through half the measured input resistance at half duty. A common relative error of Idac really multiplies the bit stream, so at small inputs much of the reference's flicker leaves the band. The method does not credit that, so the reference's share errs high. The DAC's largest share below is thermal noise, which the bit stream does not move out of band.
+The noise row is the input-referred noise of the first integrator with its DAC, 20 Hz to 10 kHz with flicker, from the noise testbench at ss_hot. The limit is 8 uV and the stretch goal 5 uV. The testbench refers the steered DAC's differential current noise to the input through half the measured input resistance at half duty, and adds it in power to the integrator's own input-referred noise. That conservative sum is the row's figure. Every figure here is an estimate from `.noise` with the DAC on its schematic, and the kit's `res_high_po` model has no 1/f term, so the excess noise of the biased resistors (Rs, the degeneration and bias resistors) is not simulated.
+
+The noise of the reference and of the DAC's bias lines, thermal as well as flicker, is common to all units and band-limited by the lines' capacitance. It scales Idac, so it multiplies the bit stream, and the bit stream moves much of it out of band. As an estimate, noise band-limited to 10 kHz and multiplied by the ideal loop's bit stream (`simulate()` of the loop model at a1 = 0.24, 2^16 clocks) keeps 0.46 of its amplitude in band at -3 dBFS and almost none at idle, and noise reaching 320 kHz keeps 0.51 and 0.10. The half-duty method counts all of it, so the shares of the reference and the bias lines err high. The units' own thermal noise is wideband, and folding by the bit stream keeps its density in band.
 
 Before these attempts the row read 17.39 uV at ss_hot: reference 14.89, DAC 8.04, OTA 2.92, Rs 2.72 and source 0.44 uV. vref_vi then drew 253 uA and dac_rtz 200 uA at tt.
 
@@ -12,7 +14,25 @@ Before these attempts the row read 17.39 uV at ss_hot: reference 14.89, DAC 8.04
 | 2 | DAC bias cut to meet its power budget, larger DAC devices | build/signoff/noise_attempt2.sim.noise/spec/noise/ss_hot | 15.86 | 6.40 | 13.95 | 168 uA | 129.5 uA |
 | 3 | As 2, with the NMOS bias copy back at full Idac | build/signoff/noise_attempt3.sim.noise/spec/noise/ss_hot | 10.40 | 6.62 | 6.96 | 168 uA | 181 uA |
 
-OTA1 (2.92 uV), Rs (2.72 uV) and the source (0.44 uV) are the same in every attempt.
+OTA1 (2.92 uV), Rs (2.72 uV) and the source (0.44 uV) are the same in every attempt. The run folders of attempts 1 to 3 lay under build/, which is never committed, so they are not in the repository. Those figures came from ngspice's own integral over `dec 10 20 10k`, which stops at 7,962 Hz and takes each interval at its upper end, with a 0.4 pF stand-in for the second integrator's load.
+
+From attempt 4 on, the testbench writes every device's density and the script integrates them over exactly 20 Hz to 10 kHz, taking each interval of the grid as a power law. The second integrator loads the first as built, held in its phase-1 state. Measured this way, the design of attempt 3 reads 10.90 uV at ss_hot: reference 6.99, DAC 7.42, OTA 2.74, Rs 2.71 and source 0.44 uV. Each later attempt has its patch in `runs/noise/`, against the previous attempt (attempt 4 against the attempt-3 files), and was measured at ss_hot with the command below. The configurations of attempts 3 to 5 were scratch copies under build/dacnoise/attempts/ that point the library at that attempt's `dac_rtz`, and like every run folder here they are not committed.
+
+| Attempt | Change | noise_uv | ref | DAC | dac_rtz at tt |
+|---|---|---|---|---|---|
+| 3 | design of attempt 3, current testbench | 10.90 | 6.99 | 7.42 | 188 uA |
+| 4 | pseudo-resistor filters on the ibdac and vbn lines, unit gates as the capacitors | 22.50 | 0.02 | 22.16 | not run |
+| 5 | MIM capacitors on the filtered lines, vbnc filtered, test units always on | 6.21 | 0.03 | 4.85 | not run |
+| 6 | power-up settling: slow reset release, faster bias lines, sink headroom | 6.07 | 0.03 | 4.66 | 213 uA |
+
+| Attempt | Command |
+|---|---|
+| 3 | `signoff sim build/dacnoise/attempts/a3/attempt.toml noise --corner ss_hot --out build/dacnoise/attempts/a3/run -j 1` |
+| 4 | `signoff sim build/dacnoise/attempts/a4/attempt.toml noise --corner ss_hot --out build/dacnoise/attempts/a4/run -j 1` |
+| 5 | `signoff sim build/dacnoise/attempts/a5/attempt.toml noise --corner ss_hot --out build/dacnoise/attempts/a5/run -j 1` |
+| 6 | `signoff sim signoff/oromixedloop.toml noise --corner ss_hot --out build/dacnoise/a6_ss_hot -j 1` |
+
+The supply currents of dac_rtz come from an operating point at tt with the DAC steered into nodes held at 0.6 V (scratch runs build/dacnoise/supply/a3 and build/dacnoise/supply/a6).
 
 ### Attempt 1
 
@@ -20,27 +40,72 @@ The NMOS diode of the reference now sits in series with Rref, with its sources o
 
 ### Attempt 2
 
-The DAC drew 200 uA at tt, against a budget of 130 uA. Its NMOS bias took a full Idac copy. It is now a half-unit copy (3.9 uA) into a half-unit NMOS diode, the cascode biases run at 0.5 uA each, and the test units are switched off outside test mode. The block draws 129.5 uA. The source units and the PMOS diode went to W=120 L=8 and the sink units to W=64 L=16 for flicker. The bias branch's resistors and devices now carry 4kT/R at 3.9 uA into all eight sink units, and that branch alone is 12.8 uV of the DAC's 13.95 uV. This is the design as it stands.
+The DAC drew 200 uA at tt, against a budget of 130 uA. Its NMOS bias took a full Idac copy. It is now a half-unit copy (3.9 uA) into a half-unit NMOS diode, the cascode biases run at 0.5 uA each, and the test units are switched off outside test mode. The block draws 129.5 uA. The source units and the PMOS diode went to W=120 L=8 and the sink units to W=64 L=16 for flicker. The bias branch's resistors and devices now carry 4kT/R at 3.9 uA into all eight sink units, and that branch alone is 12.8 uV of the DAC's 13.95 uV.
 
 ### Attempt 3
 
 Attempt 2 with the NMOS bias copy back at full Idac (eight unit copies into an eight-unit diode). The DAC's share falls to 6.96 uV and the row to 10.40 uV, but dac_rtz draws 181 uA at tt. It was first set aside for the DAC's power budget, then kept: the whole analog supply stays at 1.73 mW at tt with it (sine bench at tt in the whole signoff run of 2026-12-20), under the 2.0 mW row, and the noise row is the tighter of the two. Rebuilt in this form, the whole signoff run of 2026-12-20 gave 10.09 uV at ss_hot (reference 6.38, DAC 6.70, OTA 2.92, Rs 2.72, source 0.44 uV) and 8.67 uV at tt in a separate noise run.
 
+Over the full band the shares of this design at ss_hot are the reference (6.99 uV), the PMOS diode and its resistor (4.49 uV), the NMOS bias branch (4.09 uV), the sink units (3.48 uV), OTA1 (2.73 uV), Rs (2.71 uV) and the source units (2.24 uV). The first three reach every unit through its gate line, which is where the next attempts act.
+
+### Attempt 4
+
+Both unit gate lines (ibdac and vbn) reach the units through a PMOS pseudo-resistor (W=0.42 L=8 lvt, gate and n-well on the diode node, 37 GOhm at ss_hot), with a PMOS bypass that rst_n closes while low. The unit gates themselves (30 to 60 pF) were meant to be the filter capacitors. The reference's share fell to 0.02 uV, but the row rose to 22.50 uV. A gate line held only by the unit gates follows the units' sources, because Cgs and Cgb go there. The units lose their degeneration, and everything coupled to the line moves all units together. The worst path was the sink cascode: its source (the units' drains) carries the vbnc line's noise, and the units' Cgd (0.6 pF each at 220 mV of Vds) put 21 uV of the 0.5 uA vbnc diode's flicker on the vbn line. The test units, cut off in triode, coupled their resistors' noise the same way (2.0 and 1.4 uV).
+
+### Attempt 5
+
+MIM capacitors to the rails now hold the filtered lines (29 pF on each), the vbnc line has its own filter (14.6 pF), the test units run all the time and feed vcm outside test mode, and the sink units went to W=128 L=16. The row read 6.21 uV at ss_hot. In a loop run, however, the lines froze at wrong values when rst_n rose at 8 us: at ss_hot vbnc_filtered stayed at 0.17 V, so the sinks carried nothing (scratch run build/dacnoise/loop/a4_sshot, a 20 us cut of the dc bench with the DAC's bias nodes saved). The 0.5 uA vbnc bias could not charge its capacitor, and the PMOS bypasses hardly conducted at the low line voltages of the reference's start-up overshoot, with ibdac dipping to 0.3 V.
+
+### Attempt 6
+
+This attempt keeps the filters and makes them settle before reset ends, at every corner. The changes are:
+
+- The ibdac line's bypass is an NMOS in an isolated p-well tied to ibdac. ibdac sits at 0.64 V at ss_cold, where a PMOS bypass barely conducts.
+- The vbn line's bypass is wider, vbnc takes 16 uA and vbpc 2 uA.
+- The NMOS bias diode lost its cascode, which held it in triode while vbn came down from the start-up overshoot.
+- The bypasses open over 5 to 8 us after rst_n rises, ramped by weak bias copies, so the lines still follow the reference's last settling at ss_cold.
+- The sink units are back at W=64 L=16, and the MIMs are 29 pF on the ibdac line, 44 pF on vbn and 7.3 pF on vbnc.
+
+The row reads 6.07 uV at ss_hot. In a start-up scratch bench (reference and DAC from the supply ramp, rst_n at 8 us, DAC switching), every filtered line ends within 0.15 mV of its diode node at tt, ss_cold, ss_hot and ff_cold (build/dacnoise/startup/a6-CORNER). The same design also fixes the sink cascode's headroom (below).
+
 ## Where the row stands
 
-The row is out of reach with these blocks. The design as kept is attempt 3, at 10.09 uV. The best figure within the plan's DAC budget was 15.86 uV (attempt 2), whose shares at ss_hot were:
+The row is met with attempt 6: 6.07 uV at ss_hot against 8 uV. The stretch goal of 5 uV is missed at ss_hot. What remains is mostly the units' own noise, OTA1 and Rs, which only more degeneration voltage or current would lower. The shares of attempt 6 at each corner come from `signoff sim signoff/oromixedloop.toml noise --corner CORNER --out build/dacnoise/final_CORNER -j 1`, with integrator1 simulated from its extraction (capacitance only) and the DAC, the reference, the adder and integrator2 from their schematics. The same runs with integrator1 on its schematic (build/dacnoise/a6_CORNER) agree to 0.001 uV.
 
-| Source | uV |
-|---|---|
-| DAC NMOS bias branch | 12.78 |
-| Reference amplifier | 4.94 |
-| DAC PMOS diode | 4.03 |
-| Reference bias sinks | 3.67 |
-| DAC sink units | 3.18 |
-| OTA1 | 2.92 |
-| Rs | 2.72 |
-| DAC source units | 2.01 |
-| Reference NMOS diode | 1.25 |
-| 1 kOhm source of vref | 1.15 |
 
-Meeting 8 uV needs the DAC's NMOS bias at tens of uA, as in attempt 3, and then a further 6.6 uV, taken in quadrature, off the 10.40 uV of attempt 3. Most of what remains is thermal noise of degeneration resistors (the reference's 16 kOhm sinks at 0.5 V, the DAC's PMOS diode at 0.3 V) and of the amplifier pair at 21 uA of tail current. These fall only with more current or more degeneration voltage, and the supply leaves no room for more degeneration, so the 8 uV row and the power budgets of vref_vi and dac_rtz cannot both be met in this architecture. A chopped reference amplifier would remove its flicker (about 3.0 uV of its 4.94 uV) but not the thermal floor.
+
+| Share (uV) | ss_hot | tt | ss_cold | ff_cold |
+|---|---|---|---|---|
+| noise_uv | 6.07 | 5.42 | 5.27 | 4.90 |
+| noise_dac_uv | 4.66 | 4.18 | 4.08 | 3.82 |
+| of which sink units | 3.78 | 3.39 | 3.30 | 3.08 |
+| of which source units | 2.35 | 2.03 | 1.98 | 1.77 |
+| of which cascodes | 1.30 | 1.29 | 1.38 | 1.34 |
+| noise_ota_uv | 2.74 | 2.54 | 2.44 | 2.35 |
+| noise_rs_uv | 2.71 | 2.30 | 2.22 | 1.94 |
+| noise_source_uv | 0.44 | 0.41 | 0.37 | 0.37 |
+| noise_ref_uv | 0.03 | 0.02 | 0.01 | 0.02 |
+| noise_load_uv | 0.0002 | 0.0002 | 0.0001 | 0.0001 |
+
+The operating point of the steered DAC in the same runs gives these saturation margins (Vds - Vdsat, mV). The on switches sit in triode by design, so their margin is negative.
+
+| Margin (mV) | ss_hot | tt | ss_cold | ff_cold |
+|---|---|---|---|---|
+| source unit | 136.5 | 159.5 | 137.8 | 177.2 |
+| source cascode | 321.7 | 416.1 | 396.5 | 504.9 |
+| source switch | -196.8 | -210.0 | -141.4 | -199.7 |
+| sink unit | 64.4 | 69.2 | 65.2 | 73.1 |
+| sink cascode | 92.0 | 116.0 | 153.3 | 134.1 |
+| sink switch | -205.3 | -213.9 | -149.1 | -201.4 |
+
+In attempt 3 the sink cascode had 21 mV of margin at ss_hot and the unit 131 mV. In a loop run at ss_hot the switch node below the cascode dips about 80 mV on every window edge (virtual grounds 63 mV). With attempt 3 the cascode then fell to 51 mV of Vds and the units' drains moved 16 mV. With attempt 6 the cascode keeps 95 mV of Vds against its 90 mV of Vdsat, and the units' drains move 2 mV (scratch runs build/dacnoise/loop/base_sshot and build/dacnoise/loop/a6_sshot).
+
+The whole loop still converts with this DAC. The dc bench at tt (`signoff sim signoff/oromixedloop.toml dc --corner tt --samples 0 --out build/dacnoise/dc2 -j 1`) gives a ones density of 0.621 with no decision against the adder's sign, at the nominal input common mode and at 0.57 V. The vref bench at ss_cold, which loads the reference with the real DAC and releases rst_n at 8 us, gives a start-up of 6.46 us and moves Idac by 0.02% at the release (build/dacnoise/vref_ss_cold).
+
+## Leakage, gmin and the pseudo-resistors
+
+ngspice's BSIM4 puts gmin (1 pS by default) across every drain and source junction, as a real current gmin times the junction voltage in DC and transient and as a noiseless conductance in `.noise`. Behind 37 GOhm a filtered node with one junction biased at 0.8 V would sit 30 mV off in the simulation, a shift that silicon would not show, and the modelled junction leakage of a minimum NMOS drain at 85 C (0.3 pA at 0.8 V in a scratch operating point) would shift it by 10 mV more. The design therefore puts every device on a filtered line in a well tied to that line's diode node, so that no junction there carries a bias, and the testbench prints each line's offset from its diode node. The script fails if one exceeds 300 uV. In attempt 6 the offsets are 2 uV or less at every corner.
+
+The parallel gmin still caps what the simulation sees of each pseudo-resistor. The testbench prints the device's own resistance (1/gds): 37 GOhm at ss_hot, 119 GOhm at tt, 332 GOhm at ff_cold and 214 TOhm at ss_cold, where gmin leaves about 0.5 TOhm in the simulation. The capped value only lets more of the diode's noise through, so the figures err high. The kit models no gate tunnelling, so leakage into the unit gates is not simulated. A line shifts by 0.3 mV for every 8 pA of leakage at ss_hot and every 1.4 fA at ss_cold.
+
+After reset the filtered lines follow slow changes of the bias, such as a temperature drift, with a time constant of R times C: about 2 s on the ibdac line and 3.4 s on vbn at ss_hot, and hours at ss_cold.
