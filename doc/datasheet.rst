@@ -34,6 +34,13 @@ Pins
      - digital in
      - Ties the inputs to vcm and adds a current of Idac/8, a quarter of full
        scale. Driven by the self-test logic.
+   * - rst_n
+     - digital in
+     - Power-on reset, active low. While it is low the DAC's bias-line filters
+       are bypassed and follow the reference; they open over a few
+       microseconds after it rises. It must stay low for at least 6 us after
+       vdda and vref have reached their levels, as the loop testbenches hold it
+       (released at 8 us after a 2 us supply ramp).
    * - dout
      - digital out
      - Bit stream, 1 for a positive decision, valid a few nanoseconds after

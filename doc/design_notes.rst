@@ -62,6 +62,27 @@ loop took 2.3 s of CPU a clock. The eight units of each side now share one
 cascode and one switch set; the unit sources and resistors stay separate for
 the common-centroid array.
 
+**Bias-line filters without their own capacitors raised the noise.** With
+pseudo-resistors on the ibdac and vbn lines and only the unit gates as
+capacitance, the noise row read 22.5 uV at ss_hot. A gate held only by its own
+Cgs follows the unit's source, so the units lost their degeneration, and the
+sink cascode's source coupled the vbnc diode's flicker onto the line through
+the units' Cgd. MIM capacitors to the rails (29 pF on ibdac, 44 pF on vbn,
+7.3 pF on vbnc) and a filtered vbnc line fixed both. The row now reads
+6.06 uV at ss_hot on the extracted layout (``runs/noise.md``).
+
+**Filtered lines froze at wrong values at power-up.** When rst_n rose at
+8 us in a loop run at ss_hot, vbnc_filtered stayed at 0.17 V and the sinks
+carried nothing. The 0.5 uA cascode bias could not charge its capacitor, and
+the PMOS bypasses barely conducted at the low line voltages of the
+reference's start-up. vbnc now takes 16 uA, the ibdac line has an NMOS bypass
+in an isolated p-well, and the bypasses open over several microseconds after
+rst_n rises, so the lines follow the reference's last settling.
+
+**Sink cascode near triode.** At ss_hot the shared sink cascode had 22 mV
+over Vdsat, less than the virtual ground's dip on a DAC edge. The stronger
+vbnc bias gives it 92 mV on the schematic.
+
 Second integrator, adder and comparator
 ---------------------------------------
 
@@ -109,11 +130,20 @@ pole. 10 pF on the pass-device gates brings it under 1 %.
 
 **The clock block cost 3 s of CPU a clock alone.** Every cell edge of its
 18-cell delay line is a separate event that the solver must resolve. The
-retiming flop now takes tap 6 and the window tap 8; the comparator resolves
-1 mV in 1.3 ns at ss_cold, and tap 6 falls about 3 ns after the clock there,
-estimated from the cell delay that the 18-cell line showed. The shortened
-line's edges were not timed on their own; the loop benches at every corner
-run on it.
+retiming flop now takes tap 6 and the window tap 8 of an 8-cell line. The
+timing bench measures the decision settled 1.44 ns before the retiming clock
+at ss_cold and 1.12 ns at ff_cold.
+
+**Bottom plate first by 27 ps at ff_cold.** With two inverters from each early
+phase to its late pair, ph1e ended its edge only 27 ps before ph1 began its
+own (0.16 ns between 50 % crossings), which the timing bench found. One
+delay cell in each early-to-late chain gives 0.45 ns at ff_cold and 0.77 ns
+at ss_cold, and leaves 0.74 and 1.46 ns of non-overlap.
+
+**vcm seemed to ring on load steps.** With a Tian probe on the new vcmfb pin
+the buffer's loop has at least 70 degrees of phase margin at every corner,
+idle and at 150 uA either way. The 0.2 V excursion is the output capacitance
+alone for the first 20 ns, before the class AB stage turns on.
 
 Reference and DAC, second pass
 ------------------------------

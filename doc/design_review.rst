@@ -122,3 +122,129 @@ yet and the row is on ``signoff/pending``.
        ``selftest`` benches also run at 0.57 V and 0.63 V.
      - ``vref`` bench ``vcm_shift_mv``; rows ``ones_density_input_cm`` and
        ``selftest_input_cm``.
+
+Review of the first landing
+---------------------------
+
+The netlists, benches, measurement code and the waveforms of a clean-clone CI
+run of commit c3ab535 were read again, with scratch simulations on the
+schematic. The cases below are numbered as that review numbered its findings.
+"The CI run" is ``.ci/run`` in a clean clone of commit 3e96e95, recorded in
+``runs/signoff.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Test or run
+   * - L1
+     - The loop decks took wrong decisions: 12 of 256 at tt and 23 at
+       ff_cold against the adder's sign, up to 28 mV. A 0.5 ns time step
+       settled the whole delay line at once, so the retiming flop kept the
+       previous decision.
+     - high
+     - reltol 3e-4 with ``.option bypass=1`` and a 20 ns ceiling, chosen
+       against reltol 1e-4 references (``runs/decisions.md``). Every loop run
+       prints ``wrong_decisions`` against an adder difference of more than
+       1 mV at the comparator's edge.
+     - Rows ``decisions_*`` at every corner, in mismatch and at both input
+       common modes; unit tests of ``wrong_decisions`` (known answer, swapped
+       sign, swapped edge, missing clock).
+   * - L2
+     - ``.noise ... dec 10 20 10k`` stops at 7,962 Hz, so the row read
+       10.09 uV where the full band gives 10.93 uV.
+     - high
+     - The bench writes every device's density and ``oromixedloop.noise``
+       integrates over exactly 20 Hz to 10 kHz.
+     - Unit tests with a known resistor through a flat and an integrating
+       gain; ``noise`` bench.
+   * - L3
+     - The reference, bias-branch and diode noise reached every DAC unit
+       through its gate lines (7.0 uV at ss_hot).
+     - high
+     - Pseudo-resistor filters onto MIM capacitors on the ibdac, vbn and vbnc
+       lines, bypassed while rst_n is low and released slowly after it
+       (``runs/noise.md``, attempts 4 to 6). The row reads 6.06 uV at ss_hot
+       on the extracted layout.
+     - ``noise`` bench at every corner with its shares; drift of the filtered
+       lines printed by every loop run.
+   * - L4
+     - The DAC's sink cascode had 22 mV over Vdsat at ss_hot.
+     - medium
+     - A stronger vbnc bias and an uncascoded NMOS diode give the cascode
+       92 mV of margin at ss_hot on the schematic (attempt 6).
+     - ``noise`` bench prints the units', cascodes' and switches' Vds from the
+       nets at every corner.
+   * - L5
+     - The vref bench loaded the reference with plain diodes, and Idac
+       overshot and settled later with the real blocks.
+     - medium
+     - The bench loads the reference with the real DAC, integrator1 and
+       integrator2, takes start-up on the DAC's current with the final value
+       from a later quiet window, prints Idac's power-up overshoot, and probes
+       the vcm buffer's loop with a Tian probe on a new vcmfb pin.
+     - ``vref`` bench rows ``vref_startup``, ``vref_overshoot``, ``vcm_load``
+       and ``vcm_buffer_pm``; unit test of a 3 us time constant that must fail.
+   * - L6
+     - 512 sine clocks are 0.67 tone cycles, so the negative peak was never
+       reached.
+     - medium
+     - The tone starts at 44 degrees, which puts both peaks inside the
+       counted clocks.
+     - ``sine`` bench swings; unit test of the sine post script.
+   * - L7
+     - No bench timed the clock path, and the phase lines had no wire load.
+     - medium
+     - Timing bench with estimated wire loads on the clock and phase lines,
+       now also in the modulator. It found the bottom plate first by only
+       0.16 ns at ff_cold; one more delay cell in each early-to-late chain
+       gives 0.45 ns.
+     - Rows ``timing_*`` at ss_cold and ff_cold; ``oromixedloop.timing``
+       unit tests.
+   * - L8
+     - The DAC edges kick y1 by up to 150 mV, which the loop's swing design
+       did not count.
+     - medium
+     - The loop design adds a 0.15 V spike to y1 at every window edge; the
+       choice stays a1 = 0.24, b1/b2 = 0.6.
+     - ``oromixedloop.loop`` unit test of the spike.
+   * - L9
+     - An ideal 0.1 Ohm tie in the reference, self-test bridges at fixed
+       levels, unloaded tester pins, and a clock that swung fully while
+       vddd ramped.
+     - low
+     - The tie is the kit's metal resistor, the bridges take the corner's
+       supply, TEST_SDO and TEST_DONE carry 5 pF, and the clock reaches the
+       modulator through a buffer on vddd.
+     - ``selftest`` and loop benches.
+   * - L10
+     - Measurements that could not fail: the start-up window, the loop tool's
+       default, ``choose()``, the sine path and the DOUT edge.
+     - high
+     - Start-up from a later quiet window; the loop tool's default is 2^17
+       clocks; ``choose()`` takes the worst supply.
+     - Unit tests with unequal rows in both orders, a -3 dBFS sine through
+       the sine post script at 1.7 V, and a DOUT read at the wrong edge.
+   * - L11
+     - A clock cost 1.6 s of CPU, mostly set by the clock block.
+     - medium
+     - The simulator settings were chosen for correct decisions at about the
+       old cost. The clock block was not trimmed; it stays on the pending
+       list.
+     - CPU rate of one dc run at tt in the README.
+   * - L12
+     - ``.ci/run`` installed into the first python3 on PATH.
+     - medium
+     - A virtual environment under build/ with only numpy and pytest.
+     - The CI run.
+   * - L13
+     - Documents cited a deck no commit held, and attempt folders under
+       build/.
+     - low
+     - The plot note, the README's CPU figures and ``runs/noise.md`` were
+       corrected; every noise attempt from 4 on has its patch.
+     - ``runs/noise.md``.

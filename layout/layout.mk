@@ -11,7 +11,7 @@ PYTHON_EXE ?= python3
 layout: $(LAYOUT_GDS)
 
 # Magic keeps going after a script error, so the GDS is removed first and must come back.
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/paint.tcl
 	rm -f $@
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< < /dev/null > build/layout/$*.log 2>&1

@@ -10,13 +10,13 @@ from pathlib import Path
 import numpy as np
 
 from .bitstream import OUTPUTS
-from .loop import A1_SPREAD, SUPPLIES, overload, swing_pct, sweep
+from .loop import A1_SPREAD, DAC_EDGE_SPIKE_V, POINTS, SUPPLIES, overload, swing_pct, sweep
 from .waveform import crossings, read_table
 
 DOC = Path(__file__).resolve().parent.parent / "doc"
 
 
-def loop_swings(path, a1=0.24, a2=0.25, ratio=0.6, points=2**16):
+def loop_swings(path, a1=0.24, a2=0.25, ratio=0.6, points=POINTS):
     import matplotlib.pyplot as plt
 
     amplitudes = np.round(np.arange(0.3, 1.0, 0.02), 4)
@@ -27,8 +27,8 @@ def loop_swings(path, a1=0.24, a2=0.25, ratio=0.6, points=2**16):
     left.axvline(overload(rows), color="gray", linestyle=":")
     left.set_xlabel("input, full scale")
     left.set_ylabel("ideal SQNR, dB")
-    for name, style in (("y1_peak", "b.-"), ("y2_peak", "r.-")):
-        low = [swing_pct(largest * row[name], min(SUPPLIES))[0] for row in rows]
+    for name, style, spike in (("y1_peak", "b.-", DAC_EDGE_SPIKE_V), ("y2_peak", "r.-", 0.0)):
+        low = [swing_pct(largest * row[name] + spike, min(SUPPLIES))[0] for row in rows]
         right.plot(amplitudes, low, style, label=name.split("_")[0])
     right.axhline(20, color="gray", linestyle=":")
     right.set_xlabel("input, full scale")

@@ -70,9 +70,7 @@ The row reads 6.07 uV at ss_hot. In a start-up scratch bench (reference and DAC 
 
 ## Where the row stands
 
-The row is met with attempt 6: 6.07 uV at ss_hot against 8 uV. The stretch goal of 5 uV is missed at ss_hot. What remains is mostly the units' own noise, OTA1 and Rs, which only more degeneration voltage or current would lower. The shares of attempt 6 at each corner come from `signoff sim signoff/oromixedloop.toml noise --corner CORNER --out build/dacnoise/final_CORNER -j 1`, with integrator1 simulated from its extraction (capacitance only) and the DAC, the reference, the adder and integrator2 from their schematics. The same runs with integrator1 on its schematic (build/dacnoise/a6_CORNER) agree to 0.001 uV.
-
-
+The row is met with attempt 6: 6.07 uV at ss_hot against 8 uV, and 6.06 uV with both drawn cells simulated from their extraction (`signoff sim signoff/oromixedloop.toml noise --corner ss_hot --out build/coord/noisex -j 1` on commit 3e96e95; the CI run in `runs/signoff.md` gives the binding figure). The stretch goal of 5 uV is missed at ss_hot. What remains is mostly the units' own noise, OTA1 and Rs, which only more degeneration voltage or current would lower. The shares of attempt 6 at each corner come from `signoff sim signoff/oromixedloop.toml noise --corner CORNER --out build/dacnoise/final_CORNER -j 1`, with integrator1 simulated from its extraction (capacitance only) and the DAC, the reference, the adder and integrator2 from their schematics. The same runs with integrator1 on its schematic (build/dacnoise/a6_CORNER) agree to 0.001 uV.
 
 | Share (uV) | ss_hot | tt | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -87,7 +85,7 @@ The row is met with attempt 6: 6.07 uV at ss_hot against 8 uV. The stretch goal 
 | noise_ref_uv | 0.03 | 0.02 | 0.01 | 0.02 |
 | noise_load_uv | 0.0002 | 0.0002 | 0.0001 | 0.0001 |
 
-The operating point of the steered DAC in the same runs gives these saturation margins (Vds - Vdsat, mV). The on switches sit in triode by design, so their margin is negative.
+The operating point of the steered DAC in the same runs gave these saturation margins (Vds - Vdsat, mV), from the devices' own parameters on the DAC's schematic. The on switches sit in triode by design, so their margin is negative. Once dac_rtz was drawn, the testbench prints the Vds of the same devices from their nets instead, because the extracted netlist renumbers its devices and ngspice cannot reach their Vdsat. Its check now fails only on a Vds of zero or below, so the margins below are the schematic's record and are not rechecked on extraction.
 
 | Margin (mV) | ss_hot | tt | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -106,6 +104,6 @@ The whole loop still converts with this DAC. The dc bench at tt (`signoff sim si
 
 ngspice's BSIM4 puts gmin (1 pS by default) across every drain and source junction, as a real current gmin times the junction voltage in DC and transient and as a noiseless conductance in `.noise`. Behind 37 GOhm a filtered node with one junction biased at 0.8 V would sit 30 mV off in the simulation, a shift that silicon would not show, and the modelled junction leakage of a minimum NMOS drain at 85 C (0.3 pA at 0.8 V in a scratch operating point) would shift it by 10 mV more. The design therefore puts every device on a filtered line in a well tied to that line's diode node, so that no junction there carries a bias, and the testbench prints each line's offset from its diode node. The script fails if one exceeds 300 uV. In attempt 6 the offsets are 2 uV or less at every corner.
 
-The parallel gmin still caps what the simulation sees of each pseudo-resistor. The testbench prints the device's own resistance (1/gds): 37 GOhm at ss_hot, 119 GOhm at tt, 332 GOhm at ff_cold and 214 TOhm at ss_cold, where gmin leaves about 0.5 TOhm in the simulation. The capped value only lets more of the diode's noise through, so the figures err high. The kit models no gate tunnelling, so leakage into the unit gates is not simulated. A line shifts by 0.3 mV for every 8 pA of leakage at ss_hot and every 1.4 fA at ss_cold.
+The parallel gmin still caps what the simulation sees of each pseudo-resistor. The testbench printed the device's own resistance (1/gds) on the schematic: 37 GOhm at ss_hot, 119 GOhm at tt, 332 GOhm at ff_cold and 214 TOhm at ss_cold, where gmin leaves about 0.5 TOhm in the simulation. The capped value only lets more of the diode's noise through, so the figures err high. The kit models no gate tunnelling, so leakage into the unit gates is not simulated. A line shifts by 0.3 mV for every 8 pA of leakage at ss_hot and every 1.4 fA at ss_cold.
 
 After reset the filtered lines follow slow changes of the bias, such as a temperature drift, with a time constant of R times C: about 2 s on the ibdac line and 3.4 s on vbn at ss_hot, and hours at ss_cold.
