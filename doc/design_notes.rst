@@ -69,7 +69,7 @@ Cgs follows the unit's source, so the units lost their degeneration, and the
 sink cascode's source coupled the vbnc diode's flicker onto the line through
 the units' Cgd. MIM capacitors to the rails (29 pF on ibdac, 44 pF on vbn,
 7.3 pF on vbnc) and a filtered vbnc line fixed both. The row now reads
-6.06 uV at ss_hot on the extracted layout (``runs/noise.md``).
+6.06 uV at ss_hot with both cells extracted (``runs/noise.md``).
 
 **Filtered lines froze at wrong values at power-up.** When rst_n rose at
 8 us in a loop run at ss_hot, vbnc_filtered stayed at 0.17 V and the sinks

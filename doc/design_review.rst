@@ -129,7 +129,7 @@ Review of the first landing
 The netlists, benches, measurement code and the waveforms of a clean-clone CI
 run of commit c3ab535 were read again, with scratch simulations on the
 schematic. The cases below are numbered as that review numbered its findings.
-"The CI run" is ``.ci/run`` in a clean clone of commit 3e96e95, recorded in
+"The CI run" is ``.ci/run`` in a clean clone of commit 85c7975, recorded in
 ``runs/signoff.md``.
 
 .. list-table::
@@ -169,7 +169,7 @@ schematic. The cases below are numbered as that review numbered its findings.
      - Pseudo-resistor filters onto MIM capacitors on the ibdac, vbn and vbnc
        lines, bypassed while rst_n is low and released slowly after it
        (``runs/noise.md``, attempts 4 to 6). The row reads 6.06 uV at ss_hot
-       on the extracted layout.
+       with both cells extracted (``signoff/core.toml``).
      - ``noise`` bench at every corner with its shares; drift of the filtered
        lines printed by every loop run.
    * - L4

@@ -28,58 +28,42 @@ and 3, cut down to second order and one bit.
 
 ## Results
 
-Figures from the `signoff run` that `.ci/run` made in a clean clone of commit
-ff83967 on 2026-12-20 (the same as its earlier run on 22002d8) (recorded in `runs/signoff.md`; its report is
-`build/signoff/oromixedloop/spec/table.md`). All are transistor-level
-schematic simulations at the corner named.
+Figures from `.ci/run` in a clean clone of commit 85c7975 (recorded in
+`runs/signoff.md`; its reports are `build/signoff/core/spec/table.md` and
+`build/signoff/oromixedloop/spec/table.md`). Rows marked extracted come from
+`signoff/core.toml`, which simulates integrator1 and dac_rtz from their
+extracted layouts (capacitance only); every other figure comes from
+transistor-level schematics with estimated wire loads in
+`signoff/oromixedloop.toml`.
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| Ones density, +0.25 of full scale, 256 clocks | 0.595 to 0.655 | 0.6172 | ss_hot |
-| Ones density with mismatch (4 samples) | 0.595 to 0.655 | 0.6211 | tt |
-| Tone of a -3 dBFS 3.35 kHz input | -4.0 to -2.6 dBFS | -3.22 dBFS | tt |
-| Lowest integrator output, -3 dBFS | 20 % or more | 32.1 % | ff_cold |
-| Highest integrator output, -3 dBFS | 80 % or less | 69.6 % | ff_cold |
-| Analog power | 2.0 mW or less | 1.73 mW | tt |
-| Self-test count | 152 to 168 | 158 | ss_hot |
-| Self-test pass bit | 1 | 1 | every corner |
-| Self-test count with mismatch | 152 to 168 | 154 | tt sample 4 |
-| Input-referred noise, 20 Hz to 10 kHz | 8 uV or less | 10.09 uV (missed) | ss_hot |
-| OTA1 phase margin in the integrator | 55 deg or more | 73.3 deg | ff_cold |
-| OTA1 common-mode overshoot | 15 % or less | 0.27 % | ss_hot |
-| Second-integrator settling, 0.4 V step to 0.1 % | 150 ns or less | 49.9 ns | ss_hot |
-| OTA2 overshoot | 15 % or less | 0.0003 % | ss_hot |
-| OTA2 output common-mode error | 20 mV or less | 9.7 mV | ss_cold |
-| Reference start-up | 10 us or less | 2.05 us | ss_cold |
-| Reference overshoot | 15 % or less | 5.9 % | ff_cold |
-| Ones density at 0.57 V and 0.63 V input common mode | 0.595 to 0.655 | 0.6211 | tt |
-| Self-test count at 0.57 V and 0.63 V input common mode | 152 to 168 | 158 | tt |
-| vcm shift for 150 uA either way | 5 mV or less | 3.38 mV | ss_hot |
+RESULTS_TABLE
 
 SNDR, the model's agreement with the transistors, the logic bench, the logic's
-reset test and its OpenROAD flow are not built yet. Those rows and the noise row
-are on `signoff/pending`, so the run ends SIGNOFF OPEN, which is not a sign-off.
+reset test and its OpenROAD flow are not built yet. Those rows are on
+`signoff/pending`, so the run ends SIGNOFF OPEN, which is not a sign-off.
 
 ## Getting started
 
 ```
-make typ     # the whole modulator at typical: -3 dBFS 3.35 kHz sine, ones density, swings, tone, power
-make test    # unit tests, then signoff run on signoff/oromixedloop.toml, then the pending list
+make typ          # the whole modulator at typical: -3 dBFS 3.35 kHz sine, ones density, swings, tone, power
+make layout pex   # draw integrator1 and dac_rtz in Magic, extract them against their schematics, OTA1 margin at tt
+make test         # unit tests, layouts, signoff run on signoff/core.toml and signoff/oromixedloop.toml, pending list
 ```
 
-`make typ` takes about 14 minutes of one core (512 clocks at 1.6 s a clock); `make test` takes the CI time
+`make typ` takes about TYP_MINUTES minutes of one core; `make test` takes the CI time
 given below.
 
 The project needs these tools, as installed on the `chip` machine image:
-ngspice 45 with XSPICE and `vlnggen`, Verilator 5, the SKY130 PDK in
-`$PDK_ROOT` (sky130A), Python 3 with NumPy, SciPy and pytest, and `signoff`,
-the sign-off command. `signoff run` ends with one verdict line, and only
+ngspice 45 with XSPICE and `vlnggen`, Verilator 5, Magic, netgen and KLayout,
+the SKY130 PDK in `$PDK_ROOT` (sky130A), Python 3 with NumPy and pytest
+(Matplotlib for the plots), and `signoff`, the sign-off command. `signoff run` ends with one verdict line, and only
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is
-on `signoff/pending`. `.ci/run` installs the Python packages and any missing
-system packages, then runs `make test`.
+on `signoff/pending`. `.ci/run` installs any missing system packages, puts
+NumPy and pytest in a virtual environment under `build/`, then runs
+`make test`.
 
 Other targets: `make dc`, `make selftest`, `make ota1`, `make settle`,
-`make noise`, `make vref`, `make corners` (every bench at every corner),
+`make noise`, `make vref`, `make timing`, `make corners` (every bench at every corner),
 `make mc` (the seeded mismatch runs), `make loop` (the coefficient choice) and
 `make cosim` (the self-test logic as a d_cosim library).
 
@@ -87,28 +71,41 @@ Other targets: `make dc`, `make selftest`, `make ota1`, `make settle`,
 
 | Block | File | Contents |
 |---|---|---|
-| `integrator1` | `blocks/integrator1.spice` | Rs (two 8 kOhm res_high_po units a leg), Rref units, Ci = 101.7 pF MIM, `ota_miller`, 30 Ohm test ties to vcm |
+| `integrator1` | `blocks/integrator1.spice` | Rs (two 8 kOhm res_high_po units a leg), Rref units, Ci = 101.8 pF as 56 MIM units of 30 um, `ota_miller`, 30 Ohm test ties to vcm; drawn (`layout/integrator1.tcl`) |
 | `ota_miller` | `blocks/ota_miller.spice` | two-stage Miller OTA, lvt PMOS pair at 0.6 V, resistive CMFB |
-| `dac_rtz` | `blocks/dac_rtz.spice` | 8 + 8 degenerated units of Idac/8 = 7.8 uA, one cascode and one switch set a side, test unit |
+| `dac_rtz` | `blocks/dac_rtz.spice` | 8 + 8 degenerated units of Idac/8 = 7.8 uA, one cascode and one switch set a side, test unit, pseudo-resistor filters on the unit bias lines bypassed while rst_n is low; drawn (`layout/dac_rtz.tcl`) |
 | `integrator2` | `blocks/integrator2.spice` | Cs = 0.4 pF, Ci2 = 4 Cs, bottom-plate sampling, SC CMFB, `ota_folded` |
 | `ota_folded` | `blocks/ota_folded.spice` | folded-cascode OTA, lvt PMOS pair at 0.6 V |
 | `adder` | `blocks/adder.spice` | R1 = 1 MOhm, R2 = 600 kOhm, res_high_po |
 | `comparator` | `blocks/comparator.spice` | StrongARM, NMOS pair at vdd/2, NOR latch |
-| `vref_vi` | `blocks/vref_vi.spice` | 0.5 V across Rref, bias sinks, buffered vcm, vmid divider, start-up |
+| `vref_vi` | `blocks/vref_vi.spice` | 0.5 V across Rref, bias sinks, buffered vcm with its feedback pin vcmfb, vmid divider, start-up |
 | `clockgen` | `blocks/clockgen.spice` | sky130_fd_sc_hd cells: phases, comparator clock, retiming flop, DAC window |
 | `modulator` | `blocks/modulator.spice` | the top level |
 
-In the CI run of ff83967 at tt (`runs/signoff.md`), `integrator1` with its DAC drew 624 uA from
-vdda (ota1 bench, `idda_ua`), `vref_vi` 168 uA (vref bench) and the whole
-analog supply 1.73 mW (sine bench).
+POWER_PARAGRAPH
+
+Both cells are drawn by short Magic scripts from the kit's device generators
+and checked in `signoff/core.toml` (DRC in KLayout and Magic, LVS in netgen,
+the OTA1 phase margin on the extraction at every corner, and a planted layout
+fault). The DAC's source and sink units each sit in a common-centroid row with
+the test unit in the middle and a dummy at each end; the Rs and Rref units are
+interdigitated in one array with dummies; the OTA1 input pair is ABBA with
+dummies; the two sides' Ci units are interleaved, with the top plates on the
+virtual grounds.
+
+![integrator1 as drawn](doc/integrator1_layout.png)
+
+![dac_rtz as drawn](doc/dac_rtz_layout.png)
 
 ![Ideal SQNR and lowest integrator output against input level](doc/loop_swings.png)
 
 ![Integrator outputs and the averaged bit stream of the sine run at tt](doc/sine_tt.png)
 
 Both plots are made by `python -m oromixedloop.plots`: the first from the
-ideal loop at the chosen coefficients, the second from the 700-clock sine run
-at tt of the first whole sign-off run (`runs/signoff.md`).
+ideal loop at the chosen coefficients (2^17 clocks a point, y1 with the
+DAC-edge spike), the second from the 512-clock sine run at tt of the CI run of
+commit 85c7975 (`runs/signoff.md`). The layout pictures come from
+`layout/render.py`.
 
 The coefficients come from `python -m oromixedloop.loop`, which simulates the
 discrete-time loop at the largest a1 and both supply ends up to overload and
@@ -118,35 +115,42 @@ self-test; `doc/design_review.rst` holds the review of the plan and
 
 ## Verification
 
-Every figure in this section comes from transistor-level ngspice runs of the
-schematics, with the kit's devices, junction areas and estimated wire loads; no
-block is drawn yet. The benches feed the inputs through 500 Ohm a leg and the
-clock through 50 Ohm with 1 ns edges, and the loop benches start from a supply
-ramp.
+`signoff/oromixedloop.toml` runs every bench on the transistor-level
+schematics, with the kit's devices, junction areas and estimated wire loads.
+`signoff/core.toml` runs the OTA1 phase margin (its own bench of integrator1
+alone) and the noise bench on the extracted layouts of integrator1 and
+dac_rtz. The loop benches were not run on the extracted cells, because they
+cost about 1.7 times the CPU there and the whole run would pass CI's time;
+`signoff/pending` says so.
+The benches feed the inputs through 500 Ohm a leg and the clock through 50 Ohm
+with 1 ns edges into a clock buffer on vddd. The loop benches start from a
+supply ramp and release rst_n at 8 us through a buffer.
 
 | Bench | Deck | Figures |
 |---|---|---|
-| sine | whole loop, -3 dBFS 3.35 kHz, 512 clocks, tone fitted over the last 448 | tone_dbfs, ones_density, swing_low_pct, swing_high_pct, analog_power_mw |
-| dc | whole loop, +0.25 of full scale, 64 clocks then 256 counted | ones_density, y1_mean_mv |
-| selftest | whole loop in test mode for 370 clocks with -0.25 of full scale on the pins, the logic in d_cosim from a seeded random state, TEST_EN after 50.37 clocks | count, pass (decoded from TEST_SDO and TEST_DONE), y1_mean_mv |
-| ota1 | integrator1 with its DAC dumped and its loads, Tian probe at fbp/fbn, 10 mV step on vmid | pm_deg, cm_overshoot_pct, gbw_mhz, dc_gain_db |
+| sine | whole loop, -3 dBFS 3.35 kHz starting at 44 degrees so that both peaks are counted, 514 clocks, tone fitted over 448 | tone_dbfs, ones_density, swing_low_pct, swing_high_pct, analog_power_mw, wrong_decisions, drift of the DAC's filtered bias lines |
+| dc | whole loop, +0.25 of full scale, 64 clocks then 256 counted | ones_density, y1_mean_mv, wrong_decisions, line drift |
+| selftest | whole loop in test mode for 370 clocks with -0.25 of full scale on the pins, the logic in d_cosim from a seeded random state, TEST_EN after 50.37 clocks | count, pass (decoded from TEST_SDO and TEST_DONE), y1_mean_mv, wrong_decisions, line drift |
+| ota1 | integrator1 with its DAC dumped, loaded by the adder and integrator2 held in phase 1, Tian probe at fbp/fbn, 10 mV step on vmid | pm_deg, cm_overshoot_pct, gbw_mhz, dc_gain_db |
 | settle | integrator2 with clockgen, adder and comparator, one 0.4 V output step | settle_ns, overshoot_pct, cm_error_mv |
-| noise | integrator1 `.noise` with the DAC dumped, plus DAC and reference current noise into nodes held at 0.6 V | noise_uv and each source's share |
-| vref | vref_vi from a 10 us supply ramp, 10 mV step on vref, 150 uA load steps on vcm | startup_us, overshoot_pct, vcm_shift_mv |
+| noise | integrator1 `.noise` with the DAC dumped and integrator2 as load, plus the DAC and reference current noise into nodes held at 0.6 V, integrated over exactly 20 Hz to 10 kHz | noise_uv and each source's share, the DAC's Vds and filter offsets |
+| vref | vref_vi from a 10 us supply ramp on the real DAC, integrator1 and integrator2, 10 mV step on vref, 150 uA load steps on vcm, Tian probe on vcmfb | startup_us (on the DAC's current), idac_overshoot_pct, overshoot_pct, vcm_shift_mv, vcm_pm_deg |
+| timing | clockgen, the comparator behind the adder, dac_rtz and integrator2 on their phases, 4 clocks | decision, DOUT, non-overlap and bottom-plate margins |
+
+`wrong_decisions` counts decisions that go against an adder difference of
+more than 1 mV at the comparator's clock edge. The loop decks run at reltol
+3e-4 with `.option bypass=1` and a 20 ns step ceiling; at the older reltol of
+1e-3 a single time step settled the whole delay line and the retiming flop
+kept stale decisions (`runs/decisions.md`).
 
 The noise figure is an estimate from `.noise`, because ngspice has no periodic
-noise analysis: the DAC and reference current noise is counted as additive at
-half duty, which errs high for flicker that the bit stream moves out of band.
+noise analysis. The binding figure counts the DAC and reference current noise
+as additive at half duty, which errs high for the bias lines' noise that the
+bit stream moves out of band. The kit's res_high_po model has no 1/f term, so
+the excess noise of the biased resistors is not simulated.
 
-Simulation cost: one dc run at tt (320 clocks) took 517.75 s of CPU on one
-core of the otherwise idle 8-core machine, 1.62 s of CPU a clock (the dc deck
-of the first whole run, `runs/signoff.md`). `.ci/run` in a clean clone of
-commit ff83967, with an empty HOME, took 2,137 s (36 minutes) from start to
-its SIGNOFF OPEN verdict (2,518 s for commit 22002d8), unit tests and the d_cosim build included. The loop
-benches account for about 10,000 clocks of it: the sine bench runs 512 clocks
-and the self-test bench 370, shortened from the plan's 700 and 400 to hold CI
-time.
+Simulation cost: CPU_PARAGRAPH
 
 The model (`sndr`, `model_agreement`), the logic bench and reset test, and the
 OpenROAD flow of the self-test logic are not built yet; their rows are on
-`signoff/pending`, as are the noise row and every other figure not met.
+`signoff/pending` with the other open parts.

@@ -70,7 +70,7 @@ The row reads 6.07 uV at ss_hot. In a start-up scratch bench (reference and DAC 
 
 ## Where the row stands
 
-The row is met with attempt 6: 6.07 uV at ss_hot against 8 uV, and 6.06 uV with both drawn cells simulated from their extraction (`signoff sim signoff/oromixedloop.toml noise --corner ss_hot --out build/coord/noisex -j 1` on commit 3e96e95; the CI run in `runs/signoff.md` gives the binding figure). The stretch goal of 5 uV is missed at ss_hot. What remains is mostly the units' own noise, OTA1 and Rs, which only more degeneration voltage or current would lower. The shares of attempt 6 at each corner come from `signoff sim signoff/oromixedloop.toml noise --corner CORNER --out build/dacnoise/final_CORNER -j 1`, with integrator1 simulated from its extraction (capacitance only) and the DAC, the reference, the adder and integrator2 from their schematics. The same runs with integrator1 on its schematic (build/dacnoise/a6_CORNER) agree to 0.001 uV.
+The row is met with attempt 6: 6.07 uV at ss_hot against 8 uV, and 6.06 uV with both drawn cells simulated from their extraction (`signoff sim signoff/core.toml noise --corner ss_hot --out build/coord/corenoise -j 1` on commit 85c7975, where `signoff/core.toml` holds the row on the extracted cells; the CI run in `runs/signoff.md` gives the binding figures). The stretch goal of 5 uV is missed at ss_hot. What remains is mostly the units' own noise, OTA1 and Rs, which only more degeneration voltage or current would lower. The shares of attempt 6 at each corner come from `signoff sim signoff/oromixedloop.toml noise --corner CORNER --out build/dacnoise/final_CORNER -j 1`, with integrator1 simulated from its extraction (capacitance only) and the DAC, the reference, the adder and integrator2 from their schematics. The same runs with integrator1 on its schematic (build/dacnoise/a6_CORNER) agree to 0.001 uV.
 
 | Share (uV) | ss_hot | tt | ss_cold | ff_cold |
 |---|---|---|---|---|
