@@ -42,11 +42,25 @@ def sample_bits(time, clock, dout, threshold, skip, clocks):
     return (levels > threshold).astype(int), edges[skip], edges[skip + clocks - 1]
 
 
+def comparator_offset(levels, bits, span=0.05, step=0.1e-3):
+    """The decision threshold that the fewest decisions contradict, searched over +-span.
+
+    Mismatch gives the StrongARM an offset of several mV, which decides every input inside
+    it the same way. A wrong step of the simulator instead flips decisions of either sign
+    far from any single threshold, so it is not absorbed.
+    """
+    thresholds = np.arange(-span, span + step / 2, step)
+    against = [np.count_nonzero((levels > threshold) != (bits == 1)) for threshold in thresholds]
+    best = np.flatnonzero(np.asarray(against) == min(against))
+    return float(thresholds[best].mean())
+
+
 def wrong_decisions(time, clock, comparator_clock, difference, dout, supply, skip, clocks, margin=DECISION_MARGIN):
-    """Decisions that go against an adder difference larger than margin, and the smallest difference seen.
+    """Decisions against the adder difference by more than margin, the comparator's offset and the smallest difference.
 
     Each bit is DOUT at a falling clock edge; its decision was taken at the comparator
-    clock's last rising edge before that, where we read qp - qn. DOUT high means qp > qn.
+    clock's last rising edge before that, where we read qp - qn. DOUT high means that
+    qp - qn was above the comparator's threshold, which is fitted to the run.
     """
     bits, _, _ = sample_bits(time, clock, dout, supply / 2, skip, clocks)
     falling = crossings(time, clock, supply / 2, rising=False)[skip:skip + clocks]
@@ -55,8 +69,10 @@ def wrong_decisions(time, clock, comparator_clock, difference, dout, supply, ski
     if np.any(index < 0) or np.any(falling - starts[np.maximum(index, 0)] > 0.75 * PERIOD):
         raise MeasurementError("a counted clock has no comparator clock edge in the period before it")
     levels = np.interp(starts[index], time, difference)
-    wrong = (np.abs(levels) > margin) & ((levels > 0) != (bits == 1))
-    return int(np.count_nonzero(wrong)), float(np.min(np.abs(levels)))
+    offset = comparator_offset(levels, bits)
+    relative = levels - offset
+    wrong = (np.abs(relative) > margin) & ((relative > 0) != (bits == 1))
+    return int(np.count_nonzero(wrong)), offset, float(np.min(np.abs(levels)))
 
 
 def ones_density(bits):
@@ -96,9 +112,9 @@ def swings_pct(table, start, stop, supply):
 def decisions(kind, table, supply):
     run = RUNS[kind]
     clock, qp, qn = (table[name] for name in COMPARATOR)
-    wrong, smallest = wrong_decisions(table["time"], table["v(clk)"], clock, qp - qn, table["v(dout)"], supply,
-                                      run["skip"], run["clocks"])
-    return {"wrong_decisions": wrong, "smallest_difference_mv": 1e3 * smallest}
+    wrong, offset, smallest = wrong_decisions(table["time"], table["v(clk)"], clock, qp - qn, table["v(dout)"], supply,
+                                              run["skip"], run["clocks"])
+    return {"wrong_decisions": wrong, "comparator_offset_mv": 1e3 * offset, "smallest_difference_mv": 1e3 * smallest}
 
 
 def measure(kind, table, supply):

@@ -115,7 +115,9 @@ def comparator_table(bits, differences, supply=1.8, steps=40, delay=8e-9):
 
 def decided(table, skip, clocks, supply=1.8):
     clock, qp, qn = table["v(xdut.clkc)"], table["v(xdut.qp)"], table["v(xdut.qn)"]
-    return wrong_decisions(table["time"], table["v(clk)"], clock, qp - qn, table["v(dout)"], supply, skip, clocks)
+    wrong, _, smallest = wrong_decisions(table["time"], table["v(clk)"], clock, qp - qn, table["v(dout)"], supply,
+                                         skip, clocks)
+    return wrong, smallest
 
 
 def test_decisions_against_the_adder_sign():
@@ -134,7 +136,8 @@ def test_swapped_sign_counts_every_decision():
     table = comparator_table(bits, differences)
     assert decided(table, 1, 8)[0] == 0
     table["v(xdut.qp)"], table["v(xdut.qn)"] = table["v(xdut.qn)"], table["v(xdut.qp)"]
-    assert decided(table, 1, 8)[0] == 8
+    # the best single threshold then lies beyond every difference and still leaves half wrong
+    assert decided(table, 1, 8)[0] >= 4
 
 
 def test_difference_read_at_rising_comparator_edge():
@@ -161,7 +164,7 @@ def test_dc_run_prints_decisions():
     figures = measure("dc", table, 1.8)
     assert figures["wrong_decisions"] == 0
     assert figures["smallest_difference_mv"] == pytest.approx(10)
-    assert set(measure("selftest", table, 1.8)) == {"wrong_decisions", "smallest_difference_mv"}
+    assert set(measure("selftest", table, 1.8)) == {"wrong_decisions", "comparator_offset_mv", "smallest_difference_mv"}
 
 
 def write_table(path, table):
@@ -221,3 +224,28 @@ def test_dc_density_reads_falling_edges():
     pattern = [0] * 64 + [0, 1, 1, 1, 0, 1, 0, 1] * 32 + [1] * 8
     figures = measure("dc", loop_table(pattern), 1.8)
     assert figures["ones_density"] == pytest.approx(160 / 256, abs=1e-9)
+
+
+@pytest.mark.parametrize("offset", [0.012, -0.012])
+def test_comparator_offset_is_not_a_wrong_decision(offset):
+    # decisions taken against a threshold of +-12 mV, with differences on both sides of it
+    rng = np.random.default_rng(3)
+    differences = list(rng.uniform(-0.03, 0.03, 200))
+    bits = [1 if value > offset else 0 for value in differences]
+    table = comparator_table(bits, differences)
+    clock, qp, qn = table["v(xdut.clkc)"], table["v(xdut.qp)"], table["v(xdut.qn)"]
+    wrong, fitted, _ = wrong_decisions(table["time"], table["v(clk)"], clock, qp - qn, table["v(dout)"], 1.8, 1, 199)
+    assert wrong == 0
+    assert fitted == pytest.approx(offset, abs=1.5e-3)
+
+
+def test_scattered_wrong_decisions_are_not_absorbed():
+    # flips of both signs far from zero cannot be explained by one threshold
+    rng = np.random.default_rng(4)
+    differences = list(rng.uniform(-0.03, 0.03, 200))
+    bits = [1 if value > 0 else 0 for value in differences]
+    flipped = [20, 60, 100, 140]
+    for index in flipped:
+        differences[index] = 0.025 if index % 40 == 20 else -0.025
+        bits[index] = 0 if differences[index] > 0 else 1
+    assert decided(comparator_table(bits, differences), 1, 199)[0] == len(flipped)
