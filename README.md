@@ -36,7 +36,22 @@ extracted layouts (capacitance only); every other figure comes from
 transistor-level schematics with estimated wire loads in
 `signoff/oromixedloop.toml`.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Where | From |
+|---|---|---|---|---|
+| OTA1 phase margin in the integrator | 55 deg or more | 61.5 deg | ff_cold | extracted, `signoff/core.toml` |
+| Input-referred noise, 20 Hz to 10 kHz | 8 uV or less | 6.06 uV | ss_hot | integrator1 and dac_rtz extracted, `signoff/core.toml` (open there only because the bench also holds undrawn blocks) |
+| Input-referred noise, stretch | 5 uV or less | 6.06 uV (missed) | ss_hot | as above |
+| integrator1 area | reported | 215,162 um2 | | drawn |
+| dac_rtz area | reported | 251,280 um2 | | drawn |
+| Ones density, +0.25 of full scale, 256 clocks | 0.595 to 0.655 | 0.6211 to 0.6250 | tt, ff_cold | schematic, every corner |
+| Ones density with mismatch (4 samples) | 0.595 to 0.655 | 0.6172 | tt sample 4 | schematic |
+| Decisions against the adder beyond the comparator's offset | 0 | 1 (missed, pending) | ff_cold | schematic dc runs; 0 at the other corners and in the four samples |
+| Lowest and highest integrator output, dc runs | | 35.3 % and 66.1 % | ff_cold | schematic |
+
+The sine, self-test, settling, reference and timing rows of the same run were
+still running when this table was written; their figures are in that run's
+report. The run before these changes (commit ff83967) met every one of them on
+the schematics.
 
 SNDR, the model's agreement with the transistors, the logic bench, the logic's
 reset test and its OpenROAD flow are not built yet. Those rows are on
@@ -50,7 +65,7 @@ make layout pex   # draw integrator1 and dac_rtz in Magic, extract them against 
 make test         # unit tests, layouts, signoff run on signoff/core.toml and signoff/oromixedloop.toml, pending list
 ```
 
-`make typ` takes about TYP_MINUTES minutes of one core; `make test` takes the CI time
+`make typ` takes about 25 minutes of one core; `make test` takes the CI time
 given below.
 
 The project needs these tools, as installed on the `chip` machine image:
@@ -82,7 +97,12 @@ Other targets: `make dc`, `make selftest`, `make ota1`, `make settle`,
 | `clockgen` | `blocks/clockgen.spice` | sky130_fd_sc_hd cells: phases, comparator clock, retiming flop, DAC window |
 | `modulator` | `blocks/modulator.spice` | the top level |
 
-POWER_PARAGRAPH
+At tt the ota1 bench read 651 uA from vdda for integrator1 with its DAC
+dumped, and the vref bench 168 uA for vref_vi (`signoff sim` runs of commit
+3834362's benches, `build/benches/ota1_tt` and `build/benches/vref_tt`). The
+DAC's bias-line filters and stronger cascode biases add about 25 uA (213 uA
+at tt against 188 uA before, `runs/noise.md`), which the sine run's
+analog_power_mw holds under 2.0 mW.
 
 Both cells are drawn by short Magic scripts from the kit's device generators
 and checked in `signoff/core.toml` (DRC in KLayout and Magic, LVS in netgen,
@@ -149,7 +169,13 @@ as additive at half duty, which errs high for the bias lines' noise that the
 bit stream moves out of band. The kit's res_high_po model has no 1/f term, so
 the excess noise of the biased resistors is not simulated.
 
-Simulation cost: CPU_PARAGRAPH
+Simulation cost: in the CI run of commit 85c7975 one dc run at tt (322
+clocks) took 19.8 minutes with eight runs sharing the eight cores, about
+3.7 s a clock, against 1.62 s a clock in the first landing's idle run at
+reltol 1e-3. `runs/decisions.md` has the cost of each simulator setting that
+was tried. That run's total duration is in `runs/signoff.md`; the loop
+benches hold 8,996 clocks of it (the sine bench 514 clocks, dc 322, selftest
+370, and the mismatch and common-mode runs).
 
 The model (`sndr`, `model_agreement`), the logic bench and reset test, and the
 OpenROAD flow of the self-test logic are not built yet; their rows are on

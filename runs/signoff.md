@@ -59,3 +59,51 @@ same open items as above, faults check passed (22 s). Every measured figure
 equals the run of 22002d8; the commits between changed documents, a comment
 in the clock block and the pending list. At tt the ota1 bench read 624 uA for
 integrator1 with its DAC and the vref bench 168 uA for vref_vi.
+
+## 2026-12-21, CI runs of the drawn cells
+
+`.ci/run` in a clean clone of commit 3e96e95 beside `../shared` (`CI=true`,
+empty HOME), with integrator1 and dac_rtz simulated from their extractions in
+every bench of `signoff/oromixedloop.toml`. `signoff/core.toml` passed its
+drawn checks (DRC 264 s, LVS 42 s, extraction 39 s, OTA1 phase margin at the
+four corners, layout fault caught). The eight first dc runs of the models
+configuration had used about 24 minutes of CPU each after 28 minutes, against
+about 11 minutes on the schematics, which put the whole run near two hours, and
+the run was stopped there. The loop benches went back to the schematics in
+commit 85c7975; the extractions are judged in `signoff/core.toml`.
+
+`.ci/run` in a clean clone of commit 85c7975, started at 04:37 on the 8-core
+`chip` machine. `signoff run signoff/core.toml` ended SIGNOFF FAIL on its noise
+row, which signoff holds open while the bench contains undrawn blocks; the
+pending row added in commit 54ba646 makes it SIGNOFF OPEN (a separate
+`signoff run signoff/core.toml -j 2` in a clean clone of 54ba646, exit 0).
+Its figures:
+
+| Row | Worst | Where |
+|---|---|---|
+| ota1_pm (extracted) | 61.5 deg (73.4 deg best) | ff_cold (ss_cold) |
+| noise (integrator1 and dac_rtz extracted) | 6.059 uV | ss_hot |
+| integrator1.area_um2 | 215,162 um2 | |
+| dac_rtz.area_um2 | 251,280 um2 | |
+
+The dc runs of the models configuration in the same CI run, read from their
+post scripts (the decision counts after commit 68676a3's offset fit, run on
+the same tables by hand):
+
+| Run | ones_density | swing low / high % | wrong_decisions | comparator offset mV |
+|---|---|---|---|---|
+| tt | 0.6211 | 39.25 / 62.21 | 0 | 0.05 |
+| ss_cold | 0.6211 | 39.99 / 61.15 | 0 | -0.05 |
+| ss_hot | 0.6211 | 39.78 / 61.80 | 0 | 0.45 |
+| ff_cold | 0.6250 | 35.34 / 66.05 | 1 (-36.5 mV) | 0.65 |
+| tt sample 1 | 0.6211 | 38.51 / 62.48 | 0 (14 before the fit) | -10.5 |
+| tt sample 2 | 0.6211 | 39.09 / 63.45 | 0 (16) | 12.1 |
+| tt sample 3 | 0.6211 | 38.30 / 62.60 | 0 (42) | -26.95 |
+| tt sample 4 | 0.6172 | 39.19 / 62.58 | 0 (5) | 4.1 |
+
+Under mismatch the comparator's own offset reaches 27 mV, which the first
+count took for wrong decisions; the loop's gain makes it harmless to the
+density. The dc runs took about 20 minutes of CPU each with eight runs
+sharing the cores (1.62 s a clock in the first landing's idle run). The sine,
+selftest and block runs were still going when this entry was written; their
+figures are in that run's `build/signoff/oromixedloop/spec/table.md`.
