@@ -173,9 +173,12 @@ Simulation cost: in the CI run of commit 85c7975 one dc run at tt (322
 clocks) took 19.8 minutes with eight runs sharing the eight cores, about
 3.7 s a clock, against 1.62 s a clock in the first landing's idle run at
 reltol 1e-3. `runs/decisions.md` has the cost of each simulator setting that
-was tried. That run's total duration is in `runs/signoff.md`; the loop
-benches hold 8,996 clocks of it (the sine bench 514 clocks, dc 322, selftest
-370, and the mismatch and common-mode runs).
+was tried. The loop benches hold 8,976 clocks of a run (the sine bench 514 clocks at
+four corners, dc 322 and selftest 370 at four corners, four mismatch samples
+and two input common modes each). That run had not finished when this was
+written; at the dc runs' rate the whole run takes about 90 minutes, over the
+60 minutes that CI aims at and under its limit of 120 (`signoff/pending`,
+clock_trim).
 
 The model (`sndr`, `model_agreement`), the logic bench and reset test, and the
 OpenROAD flow of the self-test logic are not built yet; their rows are on
