@@ -154,5 +154,6 @@ Results
 -------
 
 Figures of the transistor benches are in the README, with the run that made
-them. The noise row and the model-based rows are open; ``signoff/pending``
-lists them with their reasons.
+them. The input-referred noise is 6.06 uV rms at ss_hot with integrator1 and
+its DAC extracted, against 8 uV. The model-based rows are open;
+``signoff/pending`` lists them with their reasons.
