@@ -50,8 +50,9 @@ transistor-level schematics with estimated wire loads in
 
 The sine, self-test, settling, reference and timing rows of the same run were
 still running when this table was written; their figures are in that run's
-report. The run before these changes (commit ff83967) met every one of them on
-the schematics.
+report. The CI run of commit ff83967 met the sine, self-test, settling and
+reference rows that it had on the schematics; the timing rows and the vcm
+buffer's phase margin are new.
 
 SNDR, the model's agreement with the transistors, the logic bench, the logic's
 reset test and its OpenROAD flow are not built yet. Those rows are on
