@@ -104,6 +104,12 @@ the same tables by hand):
 Under mismatch the comparator's own offset reaches 27 mV, which the first
 count took for wrong decisions; the loop's gain makes it harmless to the
 density. The dc runs took about 20 minutes of CPU each with eight runs
-sharing the cores (1.62 s a clock in the first landing's idle run). The sine,
-selftest and block runs were still going when this entry was written; their
-figures are in that run's `build/signoff/oromixedloop/spec/table.md`.
+sharing the cores (1.62 s a clock in the first landing's idle run). Later runs of the same CI run, read from their post scripts: selftest count
+159, 159, 158 and 160 with pass 1 at tt, ss_cold, ss_hot and ff_cold, with 0
+wrong decisions except 1 at ff_cold (0.2 mV fitted offset); sine at tt tone
+-3.27 dBFS, swings 37.4 / 63.9 %, analog power 1.782 mW, 0 wrong decisions;
+sine at ss_hot swings 39.9 / 61.5 %; noise at ss_hot 6.065 uV on the
+schematics. The sine runs at ss_cold and ff_cold, the mismatch and
+common-mode runs and the block benches had not finished when this entry was
+written; their figures are in that run's
+`build/signoff/oromixedloop/spec/table.md`.
