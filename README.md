@@ -48,15 +48,15 @@ transistor-level schematics with estimated wire loads in
 | Decisions against the adder beyond the comparator's offset | 0 | 1 (missed, pending) | ff_cold | schematic dc runs; 0 at the other corners and in the four samples |
 | Lowest and highest integrator output, dc runs | | 35.3 % and 66.1 % | ff_cold | schematic |
 | Tone of a -3 dBFS 3.35 kHz input | -4.0 to -2.6 dBFS | -3.27 dBFS | tt | schematic |
-| Lowest and highest integrator output, -3 dBFS sine | 20 % or more, 80 % or less | 37.4 % and 63.9 % | tt (ss_hot 39.9 and 61.5 %) | schematic, both tone peaks counted |
+| Lowest and highest integrator output, -3 dBFS sine | 20 % or more, 80 % or less | 32.0 % and 69.3 % | ff_cold (tt 37.4 and 63.9 %) | schematic, every corner, both tone peaks counted |
 | Analog power | 2.0 mW or less | 1.78 mW | tt | schematic |
 | Self-test count and pass bit | 152 to 168, 1 | 158 to 160, 1 | ss_hot, ff_cold | schematic, every corner |
-| Decisions of the self-test runs | 0 | 1 (missed, pending) | ff_cold | schematic; 0 at tt, ss_cold and ss_hot |
+| Decisions of the self-test and sine runs | 0 | 1 each (missed, pending) | ff_cold | schematic; 0 at tt, ss_cold and ss_hot |
 | Noise on the schematics | 8 uV or less | 6.07 uV | ss_hot | schematic |
 
-The sine runs at ss_cold and ff_cold, the mismatch and common-mode runs of
-the self-test, and the settling, reference and timing rows of the same run
-were still running when this table was written; their figures are in that
+The mismatch and common-mode runs of the self-test, and the settling,
+reference and timing rows of the same run were still running when this table
+was written; their figures are in that
 run's report. The CI run of commit ff83967 met the sine, self-test, settling and
 reference rows that it had on the schematics; the timing rows and the vcm
 buffer's phase margin are new.

@@ -108,8 +108,9 @@ sharing the cores (1.62 s a clock in the first landing's idle run). Later runs o
 159, 159, 158 and 160 with pass 1 at tt, ss_cold, ss_hot and ff_cold, with 0
 wrong decisions except 1 at ff_cold (0.2 mV fitted offset); sine at tt tone
 -3.27 dBFS, swings 37.4 / 63.9 %, analog power 1.782 mW, 0 wrong decisions;
-sine at ss_hot swings 39.9 / 61.5 %; noise at ss_hot 6.065 uV on the
-schematics. The sine runs at ss_cold and ff_cold, the mismatch and
-common-mode runs and the block benches had not finished when this entry was
+sine at ss_hot swings 39.9 / 61.5 %, at ss_cold 39.5 / 61.6 %, at ff_cold
+32.0 / 69.3 % with 1 wrong decision (tone -3.17 to -3.29 dBFS); noise at
+ss_hot 6.065 uV on the schematics. The mismatch and common-mode runs and the
+block benches had not finished when this entry was
 written; their figures are in that run's
 `build/signoff/oromixedloop/spec/table.md`.
