@@ -108,6 +108,16 @@ NOR latch behind.
 sensing capacitor, the output common mode took about 14 clocks to settle.
 Equal capacitors halve the error every clock.
 
+**Common-mode error read inside a transfer.** After the extra delay cell in
+each early-to-late chain, ph2e closes the bottom-plate switch about 0.6 ns
+before ph2 rises. The settling script took a phase 2 to start at ph2 rising
+and read the common mode 0.5 ns before it, which fell inside the transfer's
+own kick, and the row read 24.6 mV at ss_hot in the CI run of 85c7975. A
+phase 2 now starts with whichever of ph2 and ph2e closes first and ends with
+whichever opens first. The same waveforms then give 5.8 mV at ss_hot and
+10.4 mV at ss_cold, and the settling time, now counted from the first
+switch, grows by 0.4 to 0.7 ns.
+
 Reference and clocks
 --------------------
 

@@ -25,12 +25,18 @@ POWER_UP_CLOCKS = 26
 
 
 def phases(time, ph2, ph2e):
-    """(start, end) of each whole phase 2: ph2 rising, then ph2e falling."""
+    """(start, end) of each whole phase 2, from the first of ph2 and ph2e rising to the first falling.
+
+    The transfer starts with whichever switch closes first, so an output read just before ph2
+    rises can already carry the transfer's own transient when ph2e leads it.
+    """
+    if ph2.max() - ph2.min() < 1.0 or ph2e.max() - ph2e.min() < 1.0:
+        raise MeasurementError("ph2 or ph2e never switches")
     high = 0.5 * (ph2.max() + ph2.min())
-    if ph2.max() - ph2.min() < 1.0:
-        raise MeasurementError("ph2 never switches")
-    starts = crossings(time, ph2, high, rising=True)
-    ends = crossings(time, ph2e, high, rising=False)
+    either = np.maximum(ph2, ph2e)
+    both = np.minimum(ph2, ph2e)
+    starts = crossings(time, either, high, rising=True)
+    ends = crossings(time, both, high, rising=False)
     found = []
     for start in starts:
         later = ends[ends > start]

@@ -39,10 +39,12 @@ def second_order(time, start, size, zeta=0.5, omega=2 * np.pi * 20e6):
     return size * (1 - np.exp(-zeta * omega * t) * (np.cos(wd * t) + zeta / np.sqrt(1 - zeta**2) * np.sin(wd * t)))
 
 
-def write(path, time, y2, common=None):
+def write(path, time, y2, common=None, lead=0.0):
     common = np.zeros_like(time) if common is None else common
     vmid = np.full_like(time, VDD / 2)
-    columns = [time, vmid + common + y2 / 2, vmid + common - y2 / 2, vmid, pulse(time, EDGE, PERIOD / 2), pulse(time, EDGE, END)]
+    ph2 = pulse(time, EDGE + lead, PERIOD / 2)
+    ph2e = pulse(time, EDGE, END)
+    columns = [time, vmid + common + y2 / 2, vmid + common - y2 / 2, vmid, ph2, ph2e]
     lines = ["time v(y2p) v(y2n) v(vmid) v(ph2) v(ph2e)"]
     lines += [" ".join(f"{value:.9e}" for value in row) for row in zip(*columns)]
     path.write_text("\n".join(lines) + "\n")
@@ -78,6 +80,29 @@ def test_worst_common_mode_after_power_up(tmp_path, errors):
     common += np.where((time > 44 * PERIOD) & (time < 45 * PERIOD), errors[1], 0.0)
     table = read_table(write(tmp_path / "settle.txt", time, first_order(time, start(), 0.4, 10e-9), common))
     assert settle.measure(table)["cm_error_mv"] == pytest.approx(25, rel=1e-6)
+
+
+def test_common_mode_read_before_the_leading_switch(tmp_path):
+    # ph2e closes 1 ns before ph2; the transfer's 25 mV kick in that gap is not a phase end
+    lead = 1e-9
+    time = grid()
+    phase = np.mod(time, PERIOD)
+    kick = (phase > EDGE + 0.2e-9) & (phase < EDGE + lead)
+    common = np.where(kick, 0.025, 0.0) + 0.004
+    y2 = first_order(time, start(), 0.4, 10e-9)
+    table = read_table(write(tmp_path / "settle.txt", time, y2, common, lead=lead))
+    figures = settle.measure(table)
+    assert figures["cm_error_mv"] == pytest.approx(4, rel=1e-3)
+    assert figures["settle_ns"] == pytest.approx(10 * np.log(1000), rel=0.02)
+
+
+def test_settling_counted_from_the_leading_switch(tmp_path):
+    # the step starts with ph2e; ph2 closes 5 ns later and must not shorten the settling time
+    lead = 5e-9
+    time = grid()
+    y2 = first_order(time, start(), 0.4, 10e-9)
+    table = read_table(write(tmp_path / "settle.txt", time, y2, lead=lead))
+    assert settle.measure(table)["settle_ns"] == pytest.approx(10 * np.log(1000), rel=0.02)
 
 
 def test_no_step_fails(tmp_path):
