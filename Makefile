@@ -9,7 +9,7 @@ COSIM := build/cosim/selftest_cosim.so
 BLOCK_BENCHES := ota1 settle noise vref timing
 LOOP_BENCHES := sine dc selftest
 
-.PHONY: typ dc selftest corners mc test cosim pytest signoff loop $(BLOCK_BENCHES) sine clean
+.PHONY: typ dc selftest corners mc test cosim pytest signoff loop overload $(BLOCK_BENCHES) sine clean
 
 # whole loop at typical: ones density, integrator swings, tone and power
 typ: sine
@@ -39,6 +39,10 @@ $(COSIM): rtl/selftest.sv rtl/selftest_cosim.sv
 	    ../../rtl/selftest.sv ../../rtl/selftest_cosim.sv > vlnggen.log 2>&1 || (tail -20 vlnggen.log; exit 1)
 	mv build/cosim/.so $@
 
+# a burst beyond full scale and back, recorded in runs/overload.md
+overload:
+	$(SIM) overload --corner tt --samples 0 --out build/overload
+
 loop:
 	$(PYTHON) -m oromixedloop.loop
 
@@ -49,12 +53,29 @@ signoff: $(COSIM) layout
 	signoff run $(CORE)
 	signoff run $(CONFIG)
 
-# Both configurations run even when the first fails; the pending list is printed last.
+# The drawn cells' configuration runs beside the modulator's, whose long loop runs leave cores
+# idle towards their end; its log is printed once it has finished. The pending list is printed last.
 test: pytest $(COSIM) layout
-	status=0; signoff run $(CORE) || status=$$?; signoff run $(CONFIG) || status=$$?; \
+	mkdir -p build; status=0; \
+	signoff run $(CORE) > build/signoff-core.log 2>&1 & core=$$!; \
+	signoff run $(CONFIG) || status=$$?; \
+	wait $$core || status=$$?; \
+	echo "signoff run $(CORE):"; cat build/signoff-core.log; \
 	echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build
 
 include layout/layout.mk
+
+# block benches at the crossing corners, outside CI
+CROSSINGS := ss_cold_rclow,ss_hot_rclow,ff_hot_low,ff_cold_rchigh,fs_cold,sf_cold
+
+.PHONY: crossings
+crossings:
+	signoff sim runs/crossings.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings -j 2
+
+# self-test logic: RTL bench and reset test, then the OpenROAD flow
+.PHONY: logic flow
+logic flow:
+	$(SIM) $@

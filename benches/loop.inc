@@ -10,7 +10,12 @@ rrefsrc vrefsrc vref 1k
 
 * 2.56 MHz clock with 1 ns edges, through 50 Ohm into a clock buffer on vddd,
 * so that its swing follows the digital supply as it ramps
-vclk clksrc 0 pulse(0 {vdd} 0 1n 1n 194.3125n 390.625n)
+* The points every 0.5 ns up to 3 ns after the rising edge are breakpoints, so no time step
+* through the comparator's regeneration and the retiming flop's clock exceeds about 0.25 ns.
+* Without them a 0.5 ns step at ff_cold spanned the comparator's edge and the flop kept
+* the previous decision.
+vclk clksrc 0 pwl(0 0 0.5n {vdd/2} 1n {vdd} 1.5n {vdd} 2n {vdd} 2.5n {vdd} 3n {vdd}
++ 195.3125n {vdd} 196.3125n 0 390.625n 0) r=0
 rclk clksrc clkpad 50
 xclkpad clkpad 0 0 vddd vddd clk sky130_fd_sc_hd__clkbuf_4
 

@@ -52,3 +52,30 @@ ceiling. v9 was cheaper but took one wrong decision at ff_cold (-1.11 mV at
 109.8 us), so reltol 5e-4 is at the edge. reltol 3e-4 keeps a margin of about
 two to the tolerance at which wrong decisions appear, and the rows on
 `wrong_decisions` hold it at every corner and mismatch sample that CI runs.
+
+## Breakpoints through the comparator's edge
+
+The CI run of commit 85c7975 took one wrong decision at ff_cold in each of the
+dc, sine and self-test runs (dc: -36.5 mV at the comparator at 48.44 us; sine:
+118 mV at clock 239). In each case the accepted time points around the
+comparator's clock edge show a single 0.5 ns step from the clock source's
+start through clkc's rise. The median of the largest step within 1 ns before
+and 1.5 ns after each comparator edge was 0.20 ns, and only the steps that
+reached 0.5 ns went wrong. After a breakpoint ngspice starts with a short step
+and doubles it, so the 1 ns edge of the pulse source allowed steps of 0.25 and
+then 0.5 ns across it.
+
+The clock source of `benches/loop.inc` is now a repeating PWL with points
+every 0.5 ns from the rising edge to 3 ns after it, the same waveform with
+more breakpoints. On a 16 us part of the dc deck at ff_cold it took 10,796
+accepted and 3,498 rejected points against 10,038 and 3,827 with the pulse
+source, and 63,184 against 63,702 Newton iterations, so it costs nothing
+measurable. The whole dc deck at ff_cold (`signoff sim signoff/oromixedloop.toml
+dc --corner ff_cold --at vicm=0.6`, folder `build/s_dcff`) then gave 0 wrong
+decisions with the largest step around any comparator edge at 0.283 ns, ones
+density 0.625 and swings 36.3 / 65.2 %.
+
+Two looser settings were tried on the same 16 us part for their cost alone:
+abstol 1e-10 with vntol 1e-5 (62,220 iterations, no gain) and trtol 12
+(55,607 iterations, 12 % fewer); neither was taken, because neither was run
+through the decision count.

@@ -1,0 +1,136 @@
+# Block benches at the crossing corners
+
+The modulator is signed off at four corners (tt, ss_cold, ss_hot and ff_cold). The specification's
+ranges (1.7 to 1.9 V, -20 to 85 C, process tt, ss, ff, sf and fs, resistors and capacitors both
+low or both high) also allow corners that none of the four reaches, such as fast transistors at
+85 C and 1.7 V, or slow transistors with low passives. Each block bench (ota1, settle, noise, vref
+and timing) was run once at six of these crossings, outside CI. The loop benches (sine, dc and
+selftest) were not run.
+
+## Corners
+
+The corners are defined in `runs/crossings.toml`, which includes the locked limits file and adds
+its own corners beside the included sign-off corners (`signoff validate` accepts this). It copies
+the [library] and block [[bench]] entries of `signoff/oromixedloop.toml`, so every bench runs on
+the schematics, and it copies that configuration's block rows (vcm_load, vcm_buffer_pm and the
+four timing rows) so that they are judged too. `--corner` replaces each row's own corner list,
+so every row is judged at every crossing, including the noise row, which the specification sets
+at the hot slow corner only, and the timing rows, which the sign-off configuration judges at
+ss_cold and ff_cold only.
+
+| Corner | Process | vdd (V) | temp (C) | res, cap | Why |
+|---|---|---|---|---|---|
+| ss_cold_rclow | ss | 1.7 | -20 | low | slow transistors at the headroom corner with the largest bias currents |
+| ss_hot_rclow | ss | 1.7 | 85 | low | the noise corner with the smallest capacitors |
+| ff_hot_low | ff | 1.7 | 85 | low | fast and hot at the low supply |
+| ff_cold_rchigh | ff | 1.9 | -20 | high | fast transistors against the largest capacitors and smallest bias currents |
+| fs_cold | fs | 1.7 | -20 | high | slow NMOS, fast PMOS, at cold and low supply |
+| sf_cold | sf | 1.7 | -20 | high | fast NMOS, slow PMOS, at cold and low supply |
+
+Note that the kit's skewed corners move the lvt PMOS further than ss and ff do. Its threshold
+shifts by 155 mV towards fast at fs and by 149 mV towards slow at sf, against 90 mV at ff and ss.
+Because every PMOS input pair, load and bias in the analog blocks is lvt, sf_cold is the PMOS
+headroom case of the whole range.
+
+## Run
+
+    make crossings
+
+which runs
+
+    signoff sim runs/crossings.toml ota1 settle noise vref timing --corner ss_cold_rclow,ss_hot_rclow,ff_hot_low,ff_cold_rchigh,fs_cold,sf_cold --samples 0 --out build/crossings -j 2
+
+It ran on 2026-12-21 from 07:08 to 07:33 UTC (24 min wall, 48 min CPU) on the 8-core `chip`
+machine, shared with other simulations, on commit 684968d. The working tree also held
+uncommitted files of other work (the loop benches' clock source in `benches/loop.inc`, new
+configuration entries for the overload, model, logic and flow benches, and new scripts and
+tests). None of them is read by the five block benches, whose decks, blocks, post scripts and
+limits were unchanged from the commit. Every run completed and printed its figures. The command
+exits 1, because two rows missed.
+
+## Results
+
+Figures are those of this run, read from `build/crossings/spec/table.md` and the runs' logs.
+Misses are in bold.
+
+| Row | Limit | ss_cold_rclow | ss_hot_rclow | ff_hot_low | ff_cold_rchigh | fs_cold | sf_cold |
+|---|---|---|---|---|---|---|---|
+| noise (uV) | at most 8 | 4.911 | 5.579 | **14.96** | 5.232 | 5.280 | 5.227 |
+| noise_stretch (uV) | at most 5, stretch | 4.911 | 5.579 | 14.96 | 5.232 | 5.280 | 5.227 |
+| ota1_pm (deg) | at least 55 | 74.23 | 69.00 | 71.61 | 84.54 | 84.23 | 85.60 |
+| ota1_cm_overshoot (%) | at most 15 | 0.069 | 0.096 | 0.099 | 0.200 | 0.202 | 0.212 |
+| settle (ns) | at most 150 | 26.03 | 30.70 | 32.35 | 43.49 | 43.27 | 43.84 |
+| ota2_overshoot (%) | at most 15 | 1.6e-5 | 1.4e-4 | 2.2e-4 | 4.9e-5 | 1.4e-4 | 4.1e-5 |
+| ota2_cm (mV) | at most 20 | 8.59 | 6.65 | 19.86 | 8.09 | 9.39 | 3.90 |
+| vref_startup (us) | at most 10 | 4.109 | 3.576 | 0.387 | 3.812 | 4.072 | 6.764 |
+| vref_overshoot (%) | at most 15 | 6.67 | 2.72 | 2.10 | 2.0e-7 | 5.0e-7 | 4.09 |
+| vcm_load (mV) | at most 5 | 2.46 | 3.11 | **7.57** | 2.47 | 2.72 | 2.75 |
+| vcm_buffer_pm (deg) | at least 60 | 69.29 | 70.37 | 71.38 | 72.90 | 72.86 | 71.55 |
+| timing_decision (ns) | at least 0.3 | 1.436 | 1.815 | 1.436 | 1.115 | 0.898 | 1.850 |
+| timing_dout (ns) | at least 0.3 | 0.774 | 0.761 | 0.594 | 0.444 | 0.630 | 0.757 |
+| timing_nonoverlap (ns) | at least 0.3 | 1.464 | 1.376 | 1.008 | 0.737 | 1.095 | 1.394 |
+| timing_bottom_plate (ns) | at least 0.3 | 0.767 | 0.755 | 0.576 | 0.452 | 0.602 | 0.706 |
+
+The noise stretch goal is missed at every crossing but ss_cold_rclow, as it is at ss_hot in the
+sign-off runs. A few figures without a row show how far the corners move the blocks:
+
+| Figure | ss_cold_rclow | ss_hot_rclow | ff_hot_low | ff_cold_rchigh | fs_cold | sf_cold |
+|---|---|---|---|---|---|---|
+| OTA1 DC gain, ota1.dc_gain_db (dB) | 75.6 | 67.9 | 48.5 | 74.2 | 68.9 | 75.9 |
+| DAC current, noise.idac_source_ua (uA) | 76.1 | 72.4 | 68.6 | 54.5 | 55.8 | 55.4 |
+| noise_dac_uv (uV) | 3.86 | 4.33 | 14.46 | 4.02 | 4.07 | 4.02 |
+
+## Misses
+
+Both misses and the loss of OTA1 gain are at ff_hot_low, and all three come from lvt PMOS
+devices. The fast corner lowers their threshold by 90 mV, which leaves two of them in triode,
+and at 85 C the pseudo-resistors, which work at zero gate drive, conduct a hundred times more
+than at ss_hot_rclow. The readings below come from operating points of the same decks
+at ff_hot_low and ss_hot_rclow, run in `build/crossings/scratch`. No design change was made.
+
+**noise, 14.96 uV at ff_hot_low against at most 8 uV.** The DAC's share rose to 14.46 uV from
+4.33 uV at ss_hot_rclow. Of the DAC's output noise power, 89% comes from the channel noise of
+the three gate-filter pseudo-resistors of dac_rtz (XMFP 52%, XMFN 28%, XMFC 9%, PMOS lvt W=0.42
+L=8 with gate, source and well on the diode node). Their resistance (1/gds) is 0.36 GOhm at
+ff_hot_low against 36.5 GOhm at ss_hot_rclow. With the 29 pF MIM on the ibdac line the filter
+pole moves from 0.15 Hz to about 15 Hz, and on the vbnc line (7 pF) to about 60 Hz, so the
+filters stop working in the 20 Hz to 10 kHz band and the pseudo-resistors' own current noise,
+which grows as 1/R, reaches the unit gates. The reference's share rose from 0.05 to 0.62 uV,
+probably for the same reason. The specification sets the noise row at the hot slow corner, so
+this is not a miss of the specification as written. It does show that the sign-off corners do
+not bound the DAC's noise. A pseudo-resistor that keeps its resistance at fast and hot (a
+regular-VT or stacked device, or one held slightly off) would be the direction for a fix.
+
+**vcm_load, 7.57 mV at ff_hot_low against at most 5 mV.** The shift is -7.57 mV when 150 uA is
+drawn out of vcm and +4.76 mV when it is pushed in (at ss_hot_rclow, -1.28 and +3.11 mV). With
+no load, the fast output PMOS XMPO holds its 11.6 uA of quiescent current with gp at 1.524 V,
+so the gp pull-up XMBP (PMOS lvt W=6 L=6 on vbpb) has 0.176 V across it against a Vdsat of
+0.237 V and is in triode, at 0.98 uA. When vcm sources 150 uA, gp falls to 1.276 V, XMBP
+saturates and its current rises to 1.14 uA. The 0.16 uA difference lands on gn and must be
+balanced by the error amplifier. Its pair shifts 0.06 uA from XMB2 to XMB1, a difference of
+0.12 uA, which at a gm of 16 uS takes about 7 mV of input difference. At ss_hot_rclow XMBP
+has 0.335 V across it in idle and is saturated, its current changes by 0.016 uA, and vcm moves
+1.3 mV. Keeping XMBP saturated
+with gp near the supply (a lower Vdsat, or a class AB bias that places gp lower) would remove
+the offset.
+
+## Near the limit and without a row
+
+- ota2_cm reads 19.86 mV at ff_hot_low against at most 20 mV, about twice its worst sign-off
+  value (9.7 mV at ss_cold in the first whole run of "Whole sign-off runs"). Its cause was not
+  looked into. We suspect leakage on the switched-capacitor common-mode feedback's floating
+  nodes at fast and hot, which would also explain why only this corner moves.
+- OTA1's DC gain falls to 48.5 dB at ff_hot_low. The input pair XM1 and XM2 of ota_miller has
+  134 mV across it against a Vdsat of 150 mV, so it is in triode (gds 96 uS against 10.5 uS at
+  ss_hot_rclow). The fast lvt PMOS places the tail at 0.99 V while the NMOS loads hold the
+  drains at 0.85 V. The phase margin still holds (71.6 deg). The loop benches were not run at
+  this corner, so the effect on ones density and SNDR is not known.
+- vref_startup reaches 6.76 us at sf_cold, within its 10 us but three times the worst sign-off
+  value (2.05 us at ss_cold).
+
+## Not run
+
+The loop benches and the mismatch samples were not run at any crossing. fs and sf were run at
+cold only. Because fs moves the lvt PMOS threshold further towards fast than ff does (155 mV
+against 90 mV), an fs corner at 85 C and 1.7 V is likely to be worse than ff_hot_low for all
+three findings above and should be the next crossing to run.
