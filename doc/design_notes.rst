@@ -210,3 +210,15 @@ tolerance still took 9 wrong decisions. The loop decks now run with reltol
 20 ns ceiling, which keep the cost near that of the old settings
 (``runs/decisions.md``). Every loop run prints ``wrong_decisions`` and rows
 hold it at 0.
+
+**One wrong decision a run at ff_cold.** With reltol 3e-4 the CI run still
+took one decision against 36 to 118 mV at the comparator in each of the dc,
+sine and self-test runs at ff_cold. At each of them one accepted step of
+0.5 ns spanned the clock source's edge and the comparator's regeneration,
+where the median largest step was 0.2 ns. ngspice shortens the step at a
+breakpoint and then doubles it, and the pulse source's 1 ns edge left room
+for 0.25 and 0.5 ns steps. The loop decks' clock source is now a repeating
+PWL with the same waveform and a point every 0.5 ns for 3 ns after the rising
+edge, which caps those steps near 0.25 ns at no measurable cost. The dc deck
+at ff_cold then took no wrong decision, with 0.28 ns the largest step at any
+comparator edge (``runs/decisions.md``).

@@ -6,8 +6,8 @@ specification and the plan, and who worked concrete cases through it by hand.
 A second reading of the plan against the specification added cases 10 to 13.
 Each row gives the failing case, how bad it is, what we changed and what shows
 it now. A run named here is a ``signoff`` run whose folder is given under
-Verification in the README; "pending" means the bench or model is not built
-yet and the row is on ``signoff/pending``.
+Verification in the README; "pending" means the part is not built yet or the
+figure is not met, and the row is on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -54,7 +54,8 @@ yet and the row is on ``signoff/pending``.
        overload, with y1 taken at the ends of the DAC window too (case 12).
        The choice moved to a1 = 0.24 at typical, a2 = 0.25, b1/b2 = 0.6.
      - ``python -m oromixedloop.loop``; ``sine`` bench swings at every corner;
-       the model's swing sweep is pending.
+       the model's swing sweep up to overload, with the 0.15 V DAC-edge
+       spikes, at every corner (``model`` bench).
    * - 5
      - The ideal loop gives about 85 dB, not 95 dB, so 80 dB has little margin
        and 86 dB is out of reach of this noise transfer function.
@@ -62,13 +63,16 @@ yet and the row is on ``signoff/pending``.
      - Quantization budgeted at 85 dB, clock jitter 10 ps rms or less,
        distortion 95 dB or better.
      - The loop design prints the ideal SQNR (88 dB peak for the chosen
-       coefficients); the model with circuit terms is pending.
+       coefficients); the ``model`` bench prints SNDR with the circuit terms
+       at ss_cold and ss_hot (row ``sndr``).
    * - 6
      - The decimator's output Nyquist frequency is the band edge, so SNDR taken
        after it is wrong at both ends of the band.
      - medium
      - SNDR from the bit stream's windowed spectrum with a coherent tone.
-     - ``oromixedloop.loop.sndr_db`` and its unit test; the decimator is pending.
+     - ``oromixedloop.loop.sndr_db`` and its unit test. The decimator
+       (``oromixedloop.decimator``) is checked to 9 kHz, and the model prints
+       SNDR after it beside the bit stream's, over 20 Hz to 9 kHz.
    * - 7
      - CI time was not budgeted; about 11,000 whole-loop clocks a run.
      - medium
@@ -84,7 +88,7 @@ yet and the row is on ``signoff/pending``.
        state with rst_n from a power-on pulse, ties of 30 Ohm or less, and the
        pins held at -0.25 of full scale (case 11).
      - ``selftest`` bench at every corner and with mismatch; the planted
-       fault that inverts the tie enable is pending.
+       fault that inverts the tie enable (release bar, ``runs/faults.md``).
    * - 9
      - ``pfet_01v8`` leaves no tail headroom for the PMOS pairs at 1.7 V.
      - medium
@@ -94,10 +98,12 @@ yet and the row is on ``signoff/pending``.
      - The SNDR row cannot see distortion: the model has no amplifier or DAC
        nonlinearity, and the third harmonic of 3.35 kHz falls outside the band.
      - high
-     - Not built yet. The model must take the large-signal nonlinearity of
-       OTA1 and the DAC from block runs at each corner and report the worse
-       of the 3.35 kHz tone and one near 1 kHz.
-     - Pending with the model.
+     - The model takes OTA1's DC transfer and the DAC's current against its
+       output voltage from block runs at each corner, and reports the worse
+       of the 3.35 kHz tone and one at 1.0034 kHz, whose third harmonic is in
+       band.
+     - ``model`` bench at ss_cold and ss_hot; the planted fault of the adder
+       (R2 of three units) moves ``sndr`` below 80 dB.
    * - 11
      - With +0.25 of full scale on the pins, a dead test mode still counts
        about 159 and passes, because the stimulus equals the expected answer.
