@@ -142,6 +142,16 @@ def read_config(project, name):
     return rows, corners
 
 
+def finite_number(text, name, where=""):
+    try:
+        value = float(text)
+    except ValueError:
+        raise DatasheetError(f"{where}{text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise DatasheetError(f"{where}{name} is {text}")
+    return value
+
+
 def read_pending(path):
     """{(configuration, check, item pattern): reason} of the signoff keys."""
     if not path.is_file():
@@ -195,12 +205,7 @@ def read_run_values(path, rows, corners):
             if name not in by_name:
                 raise DatasheetError(f"the row {name!r} is in no [[spec]] of this configuration")
             row = by_name[name]
-            try:
-                value = float(text)
-            except ValueError:
-                raise DatasheetError(f"{text!r} is not a number") from None
-            if not math.isfinite(value):
-                raise DatasheetError(f"{name} is {text}")
+            value = finite_number(text, name)
             if unit != row.unit:
                 raise DatasheetError(f"{name} is in {unit!r}, where its row says {row.unit!r}")
             if netlist not in NETLISTS:
@@ -393,13 +398,7 @@ def read_columns(path, names):
             raise DatasheetError(f"{path}:{number}: {len(fields)} fields where the header has {len(header)}")
         for name in names:
             text = fields[header.index(name)]
-            try:
-                value = float(text)
-            except ValueError:
-                raise DatasheetError(f"{path}:{number}: {text!r} is not a number") from None
-            if not math.isfinite(value):
-                raise DatasheetError(f"{path}:{number}: {name} is {text}")
-            columns[name].append(value)
+            columns[name].append(finite_number(text, name, f"{path}:{number}: "))
     return {name: np.array(values) for name, values in columns.items()}
 
 

@@ -28,67 +28,84 @@ and 3, cut down to second order and one bit.
 
 ## Results
 
-Figures from `.ci/run` in a clean clone of commit 85c7975 (recorded in
+Figures from `.ci/run` in a clean clone of commit f78dfff (recorded in
 `runs/signoff.md`; its reports are `build/signoff/core/spec/table.md` and
-`build/signoff/oromixedloop/spec/table.md`). Rows marked extracted come from
+`build/signoff/oromixedloop/spec/table.md`, and `doc/datasheet.rst` is made
+from them). `signoff/oromixedloop.toml` ended SIGNOFF PASS. `signoff/core.toml`
+ended SIGNOFF OPEN, only because signoff holds its noise row open while the
+noise bench also holds undrawn blocks. Rows marked extracted come from
 `signoff/core.toml`, which simulates integrator1 and dac_rtz from their
-extracted layouts (capacitance only); every other figure comes from
-transistor-level schematics with estimated wire loads in
-`signoff/oromixedloop.toml`.
+extracted layouts (capacitance only); model rows come from the behavioural
+model with block parameters simulated on the schematics at that corner; every
+other figure comes from transistor-level schematics with estimated wire loads.
 
 | Row | Limit | Worst | Where | From |
 |---|---|---|---|---|
-| OTA1 phase margin in the integrator | 55 deg or more | 61.5 deg | ff_cold | extracted, `signoff/core.toml` |
-| Input-referred noise, 20 Hz to 10 kHz | 8 uV or less | 6.06 uV | ss_hot | integrator1 and dac_rtz extracted, `signoff/core.toml` (open there only because the bench also holds undrawn blocks) |
-| Input-referred noise, stretch | 5 uV or less | 6.06 uV (missed) | ss_hot | as above |
-| integrator1 area | reported | 215,162 um2 | | drawn |
-| dac_rtz area | reported | 251,280 um2 | | drawn |
-| Ones density, +0.25 of full scale, 256 clocks | 0.595 to 0.655 | 0.6211 to 0.6250 | tt, ff_cold | schematic, every corner |
-| Ones density with mismatch (4 samples) | 0.595 to 0.655 | 0.6172 | tt sample 4 | schematic |
-| Decisions against the adder beyond the comparator's offset | 0 | 1 (missed, pending) | ff_cold | schematic dc runs; 0 at the other corners and in the four samples |
-| Lowest and highest integrator output, dc runs | | 35.3 % and 66.1 % | ff_cold | schematic |
-| Tone of a -3 dBFS 3.35 kHz input | -4.0 to -2.6 dBFS | -3.27 dBFS | tt | schematic |
-| Lowest and highest integrator output, -3 dBFS sine | 20 % or more, 80 % or less | 32.0 % and 69.3 % | ff_cold (tt 37.4 and 63.9 %) | schematic, every corner, both tone peaks counted |
+| SNDR, -3 dBFS, worse of 3.35 kHz and 1.0 kHz | 80 dB or more (86 stretch) | 86.19 dB | ss_hot (86.29 at ss_cold) | model |
+| Model against transistors, dc ones density | 0.01 or less | 0 | every corner | model and schematic |
+| Input-referred noise, 20 Hz to 10 kHz | 8 uV or less (5 stretch) | 6.06 uV | ss_hot | integrator1 and dac_rtz extracted, `.noise` estimate (open in signoff only because the bench holds undrawn blocks) |
+| OTA1 phase margin in the integrator | 55 deg or more | 61.5 deg | ff_cold | extracted (72.8 deg on the schematic) |
+| Second integrator settling to 0.1 % of 0.4 V | 150 ns or less | 50.7 ns | ss_hot | schematic |
+| Ones density, +0.25 of full scale, 256 clocks | 0.595 to 0.655 | 0.6211 to 0.6250 | tt, ff_cold | schematic, every corner, four mismatch samples and both input common modes |
+| Self-test count and pass bit | 152 to 168, 1 | 158 to 160, 1 | ss_hot, tt vicm 0.57 | schematic, every corner, four mismatch samples and both input common modes |
 | Analog power | 2.0 mW or less | 1.78 mW | tt | schematic |
-| Self-test count and pass bit | 152 to 168, 1 | 158 to 160, 1 | ss_hot, ff_cold | schematic, every corner |
-| Decisions of the self-test and sine runs | 0 | 1 each (missed, pending) | ff_cold | schematic; 0 at tt, ss_cold and ss_hot |
-| Noise on the schematics | 8 uV or less | 6.07 uV | ss_hot | schematic |
+| Tone of a -3 dBFS 3.35 kHz input | -4.0 to -2.6 dBFS | -3.27 dBFS | tt | schematic |
+| Lowest and highest integrator output, -3 dBFS sine | 20 % or more, 80 % or less | 35.3 % and 66.2 % | ff_cold | schematic, every corner |
+| Decisions against the adder beyond the comparator's offset | 0 | 0 | every run | schematic |
+| Self-test logic bench, reset test | 0 failures, 0 unknown outputs | 0, 0 | | Verilator, Icarus |
+| Self-test logic through OpenROAD | 0 violations, no negative slack | 0, setup 347.5 ns, hold 0.203 ns | fast corner | sky130hd flow, 5 % derate |
+| integrator1 and dac_rtz area | reported | 215,162 and 251,280 um2 | | drawn |
 
-The mismatch and common-mode runs of the self-test, and the settling,
-reference and timing rows of the same run were still running when this table
-was written; their figures are in that
-run's report. The CI run of commit ff83967 met the sine, self-test, settling and
-reference rows that it had on the schematics; the timing rows and the vcm
-buffer's phase margin are new.
-
-SNDR, the model's agreement with the transistors, the logic bench, the logic's
-reset test and its OpenROAD flow are not built yet. Those rows are on
-`signoff/pending`, so the run ends SIGNOFF OPEN, which is not a sign-off.
+The reference, vcm buffer, OTA2 and timing rows are met too; the datasheet
+lists every row with its least, typical and greatest figure. The items still
+open are on `signoff/pending`: the noise row's signoff status above, three
+findings at the crossing corner ff, 1.7 V, 85 C with low passives (noise
+14.96 uV, vcm shift 7.57 mV, OTA1 gain 48.5 dB, `runs/crossings.md`), the
+loop on the extracted cells, the clock block's simulation cost, and the
+multibit DAC that the specification leaves for later.
 
 ## Getting started
 
 ```
 make typ          # the whole modulator at typical: -3 dBFS 3.35 kHz sine, ones density, swings, tone, power
 make layout pex   # draw integrator1 and dac_rtz in Magic, extract them against their schematics, OTA1 margin at tt
+python -m oromixedloop.model --corner ss   # SNDR of the model at ss_cold and ss_hot, each figure labelled
 make test         # unit tests, layouts, signoff run on signoff/core.toml and signoff/oromixedloop.toml, pending list
 ```
 
-`make typ` takes about 25 minutes of one core; `make test` takes the CI time
-given below.
+`make typ` takes about 25 minutes of one core. The model command runs its
+block decks on the schematics at each corner (about 7 minutes of one core a
+corner), then the dc deck again on transistors (about 12 minutes), then the
+model; `--skip-transistor-dc` leaves out the dc deck and with it the
+density comparison, which the `model` bench always makes. `make test` takes
+the CI time given under Verification.
 
 The project needs these tools, as installed on the `chip` machine image:
-ngspice 45 with XSPICE and `vlnggen`, Verilator 5, Magic, netgen and KLayout,
-the SKY130 PDK in `$PDK_ROOT` (sky130A), Python 3 with NumPy and pytest
-(Matplotlib for the plots), and `signoff`, the sign-off command. `signoff run` ends with one verdict line, and only
-SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is
-on `signoff/pending`. `.ci/run` installs any missing system packages, puts
-NumPy and pytest in a virtual environment under `build/`, then runs
-`make test`.
+ngspice 45 with XSPICE and `vlnggen`, Verilator 5, Icarus Verilog, Yosys and
+OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Magic, netgen and
+KLayout, the SKY130 PDK in `$PDK_ROOT` (sky130A), Python 3 with NumPy, pytest
+and Matplotlib, and `signoff`, the sign-off command. `signoff run` ends with
+one verdict line, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that
+everything that failed is on `signoff/pending`. `.ci/run` installs any missing
+system packages, puts NumPy, pytest and Matplotlib in a virtual environment
+under `build/`, then runs `make test`.
 
-Other targets: `make dc`, `make selftest`, `make ota1`, `make settle`,
-`make noise`, `make vref`, `make timing`, `make corners` (every bench at every corner),
-`make mc` (the seeded mismatch runs), `make loop` (the coefficient choice) and
-`make cosim` (the self-test logic as a d_cosim library).
+Other targets:
+
+| Target | What it runs |
+|---|---|
+| `make dc`, `make selftest`, `make ota1`, `make settle`, `make noise`, `make vref`, `make timing` | one bench at tt (the dc and self-test benches also at both input common modes) |
+| `make corners`, `make mc` | every bench at every corner; the seeded mismatch runs |
+| `make logic`, `make flow` | the self-test logic's Verilator bench and Icarus reset test; its OpenROAD flow |
+| `make overload` | the whole loop through a burst beyond full scale, outside CI (`runs/overload.md`) |
+| `make crossings` | the block benches at six crossing corners, outside CI (`runs/crossings.md`) |
+| `make loop` | the coefficient choice of the ideal loop |
+| `make cosim` | the self-test logic as a d_cosim library |
+
+`doc/datasheet.rst` is generated by `python -m oromixedloop.datasheet
+--run-name "CI run of COMMIT"` from a whole run's `build/signoff` folder,
+with its fixed text in `doc/datasheet.rst.in`, and every figure in it names
+that run.
 
 ## Design
 
@@ -104,6 +121,8 @@ Other targets: `make dc`, `make selftest`, `make ota1`, `make settle`,
 | `vref_vi` | `blocks/vref_vi.spice` | 0.5 V across Rref, bias sinks, buffered vcm with its feedback pin vcmfb, vmid divider, start-up |
 | `clockgen` | `blocks/clockgen.spice` | sky130_fd_sc_hd cells: phases, comparator clock, retiming flop, DAC window |
 | `modulator` | `blocks/modulator.spice` | the top level |
+| `selftest` | `rtl/selftest.sv` | the self-test counter: TEST_EN synchroniser, 32 clocks skipped, 256 counted, window 152 to 168, count and pass shifted out on TEST_SDO |
+| model | `oromixedloop/model.py`, `oromixedloop/decimator.py` | the discrete-time loop with the circuit terms of each corner, and the decimator |
 
 At tt the ota1 bench read 651 uA from vdda for integrator1 with its DAC
 dumped, and the vref bench 168 uA for vref_vi (`signoff sim` runs of commit
@@ -132,7 +151,7 @@ virtual grounds.
 Both plots are made by `python -m oromixedloop.plots`: the first from the
 ideal loop at the chosen coefficients (2^17 clocks a point, y1 with the
 DAC-edge spike), the second from the 512-clock sine run at tt of the CI run of
-commit 85c7975 (`runs/signoff.md`). The layout pictures come from
+commit f78dfff (`runs/signoff.md`). The layout pictures come from
 `layout/render.py`.
 
 The coefficients come from `python -m oromixedloop.loop`, which simulates the
@@ -164,12 +183,15 @@ supply ramp and release rst_n at 8 us through a buffer.
 | noise | integrator1 `.noise` with the DAC dumped and integrator2 as load, plus the DAC and reference current noise into nodes held at 0.6 V, integrated over exactly 20 Hz to 10 kHz | noise_uv and each source's share, the DAC's Vds and filter offsets |
 | vref | vref_vi from a 10 us supply ramp on the real DAC, integrator1 and integrator2, 10 mV step on vref, 150 uA load steps on vcm, Tian probe on vcmfb | startup_us (on the DAC's current), idac_overshoot_pct, overshoot_pct, vcm_shift_mv, vcm_pm_deg |
 | timing | clockgen, the comparator behind the adder, dac_rtz and integrator2 on their phases, 4 clocks | decision, DOUT, non-overlap and bottom-plate margins |
+| model | command: the model's block decks (`benches/model/`, plus the noise, timing and settle decks), the dc deck again on transistors, then `oromixedloop.model` | sndr_db (worse of 3.35 kHz and 1.0034 kHz at -3 dBFS, 2^20 clocks), sndr_decimated_db, density_error, overload, swings, recovery, sndr_resonator_db |
+| logic | command: `tests/logic/bench.cpp` in Verilator on bit streams of the ideal loop with counts 140 to 180, then `tests/logic/reset_tb.sv` in Icarus | failures, frames, checks, unknown_outputs |
+| flow | command: `flow/run.sh`, the self-test logic through OpenROAD-flow-scripts on sky130hd, routed, then slack at ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate | violations, setup_slack_ns, hold_slack_ns |
 
 `wrong_decisions` counts decisions that go against an adder difference of
 more than 1 mV at the comparator's clock edge. The loop decks run at reltol
-3e-4 with `.option bypass=1` and a 20 ns step ceiling; at the older reltol of
-1e-3 a single time step settled the whole delay line and the retiming flop
-kept stale decisions (`runs/decisions.md`).
+3e-4 with `.option bypass=1` and a 20 ns step ceiling, and their clock source
+has a breakpoint every 0.5 ns for 3 ns after each rising edge, so that no
+time step spans the comparator's regeneration (`runs/decisions.md`).
 
 The noise figure is an estimate from `.noise`, because ngspice has no periodic
 noise analysis. The binding figure counts the DAC and reference current noise
@@ -177,17 +199,49 @@ as additive at half duty, which errs high for the bias lines' noise that the
 bit stream moves out of band. The kit's res_high_po model has no 1/f term, so
 the excess noise of the biased resistors is not simulated.
 
-Simulation cost: in the CI run of commit 85c7975 one dc run at tt (322
-clocks) took 19.8 minutes with eight runs sharing the eight cores, about
-3.7 s a clock, against 1.62 s a clock in the first landing's idle run at
-reltol 1e-3. `runs/decisions.md` has the cost of each simulator setting that
-was tried. The loop benches hold 8,976 clocks of a run (the sine bench 514 clocks at
-four corners, dc 322 and selftest 370 at four corners, four mismatch samples
-and two input common modes each). That run had not finished when this was
-written; at the dc runs' rate the whole run takes about 90 minutes, over the
-60 minutes that CI aims at and under its limit of 120 (`signoff/pending`,
-clock_trim).
+### The model
 
-The model (`sndr`, `model_agreement`), the logic bench and reset test, and the
-OpenROAD flow of the self-test logic are not built yet; their rows are on
-`signoff/pending` with the other open parts.
+`oromixedloop/model.py` runs the discrete-time loop of the architecture with
+each circuit term where it acts: OTA1's gain and bandwidth, its DC transfer
+and the DAC's current against its output voltage (both from block runs),
+the second integrator's settling from the settle deck, the DAC window's
+width and opening from the timing deck, the comparator's offset and
+hysteresis from a ramp, 10 ps rms clock jitter on both window edges, kT/C of
+Cs, and the input-referred `.noise` density of the noise deck as a seeded
+sequence. Its noise is therefore an estimate from `.noise`. Both OTA outputs
+are taken to clip 0.15 V inside the rails, which no block run measures yet;
+that matters only above overload. With no mismatch sample the two DAC charges
+come out equal, and the DAC's edge charge is not modelled. The decimator is a
+third-order CIC by 32, a 21-tap compensation FIR and half-bands of 27 and 119 taps, flat
+within 0.005 dB to 9 kHz, with 53.8 dB of alias rejection, which the CIC's
+image around 80 kHz sets. The model's resonator evaluation (5 MOhm from y2 to
+the first virtual ground, not built) is printed beside the stretch row.
+
+### Planted faults
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| `tests/faults/miller_quarter.patch` | OTA1's Miller capacitors entered and drawn at a quarter of their area | `ota1_pm` (with the layout rebuilt) |
+| `tests/faults/rs_legs_crossed.patch` | the second Rs units wired to the wrong virtual grounds in the layout | LVS in `signoff/core.toml` |
+| `tests/faults/adder_r2_three_units.patch` | the adder's R2 built of three units a leg, not six | `sndr` in the model (62.5 dB at ss_hot on a patched copy) |
+| `tests/faults/pass_high_exclusive.patch` | the window's upper edge compared with `<` | `logic_bench` |
+| `tests/faults/tie_enable_inverted.patch` | the input ties enabled through an inverter | `selftest_count`, release bar only (count 130 at tt, `runs/faults.md`) |
+
+### Simulation cost
+
+The CI run of commit f78dfff took 112.8 minutes on the 8-core machine (669
+minutes of CPU), against the 60 minutes that CI aims at. The loop decks hold
+10,264 whole-loop clocks: sine 514 clocks at four corners, dc 322 and selftest
+370 at four corners, four mismatch samples and two input common modes each,
+and the model bench's own dc run at four corners. With eight runs sharing the
+cores a dc run takes about 20 minutes (3.7 s a clock; a 16 us part of the deck
+at ff_cold took 2.2 s a clock with about four runs sharing them), and the
+faults check adds about 25 minutes at the end,
+because the planted adder fault runs the model bench at ss_cold and ss_hot,
+each with its dc deck on transistors. In one clock of the dc deck 222 of the
+272 accepted time points fall within 5 ns of the two clock edges, where the
+delay line and the phase generators switch in a chain; trimming the clock
+block is the way to cut that, and it is still open (`signoff/pending`,
+clock_trim). The core configuration runs beside the modulator's and ends
+first.
+

@@ -114,3 +114,47 @@ ss_hot 6.065 uV on the schematics. The mismatch and common-mode runs and the
 block benches had not finished when this entry was
 written; their figures are in that run's
 `build/signoff/oromixedloop/spec/table.md`.
+
+## 2026-12-21, CI run of commit f78dfff
+
+`.ci/run` in a clean clone of f78dfff with an empty HOME and `../shared`
+beside it, on the 8-core `chip` machine with nothing else running: 112.8
+minutes wall, 669 minutes of CPU, exit 0. `signoff/oromixedloop.toml` ended
+SIGNOFF PASS (spec 39 of 39 rows in 5,150 s, faults 3 of 3 in 1,551 s);
+`signoff/core.toml`, run beside it, ended SIGNOFF OPEN on its noise row alone
+(6.059 uV at ss_hot against 8, held open by signoff while the bench has
+undrawn blocks). The datasheet, `doc/sine_tt.png` and the README's results
+come from this run.
+
+| Row | Worst | Where |
+|---|---|---|
+| sndr (model) | 86.19 dB (86.19 to 86.29) | ss_hot |
+| model_agreement | 0 (densities equal at every corner) | every corner |
+| ones_density | 0.6211 to 0.6250 | tt, ff_cold |
+| ones_density_mismatch | 0.6211 in every sample | tt |
+| tone | -3.27 dBFS | tt |
+| swing_low / swing_high | 35.3 % / 66.2 % | ff_cold |
+| analog_power | 1.782 mW | tt |
+| selftest_count, pass | 158 to 159, 1 | ss_hot, every corner |
+| selftest_mismatch | 158 to 159 | tt sample 4 |
+| selftest_count_input_cm | 159 to 160 | tt vicm 0.63, 0.57 |
+| decisions_* | 0 in every run, mismatch and common-mode runs included | |
+| ota1_pm (schematic / extracted) | 72.8 / 61.5 deg | ff_cold |
+| noise (schematic / extracted) | 6.065 / 6.059 uV | ss_hot |
+| settle | 50.7 ns | ss_hot |
+| ota2_cm | 10.4 mV | ss_cold |
+| vref_startup | 6.46 us | ss_cold |
+| vref_overshoot | 5.1 % | ff_cold |
+| vcm_load / vcm_buffer_pm | 3.38 mV / 70.8 deg | ss_hot / ss_cold |
+| timing margins | decision 1.12, DOUT 0.44, non-overlap 0.74, bottom plate 0.45 ns | ff_cold |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | |
+| flow | 0 violations, setup slack 347.5 ns, hold slack 0.203 ns | fast corner |
+
+Comparator offsets fitted in the mismatch samples were -26.9 to +12.0 mV. The
+self-test count, which spread from 154 to 162 over the four samples in the
+first landing, now reads 158 or 159 in every sample, and the dc density 0.6211
+in every sample: the spread came from the wrong decisions. The four model
+benches took 24.7 to 26.3 minutes of CPU each, about half of it the dc deck
+on transistors. The faults check ran the model bench twice on the adder fault (62.47 dB at
+ss_cold, 62.50 dB at ss_hot, so `sndr` caught it) after every other run had
+ended, which alone added about 25 minutes.
