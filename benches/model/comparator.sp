@@ -31,7 +31,8 @@ cw_clkc clkc 0 20f
 cw_decision decision 0 15f
 cw_decisionb decisionb 0 15f
 
-* gear and reltol 1e-4 resolve the StrongARM's regeneration, as in the comparator runs of the loop benches
+* gear, reltol 1e-4 and a 1 ns ceiling resolve the StrongARM's regeneration on this short run;
+* the loop benches use trapezoidal integration at reltol 3e-4 with breakpoints at the clock edge
 .option method=gear reltol=1e-4
 
 .control

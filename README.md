@@ -214,7 +214,8 @@ that matters only above overload. With no mismatch sample the two DAC charges
 come out equal, and the DAC's edge charge is not modelled. The decimator is a
 third-order CIC by 32, a 21-tap compensation FIR and half-bands of 27 and 119 taps, flat
 within 0.005 dB to 9 kHz, with 53.8 dB of alias rejection, which the CIC's
-image around 80 kHz sets. The model's resonator evaluation (5 MOhm from y2 to
+image around 80 kHz sets (both printed by the model bench in the CI run of
+f78dfff). The model's resonator evaluation (5 MOhm from y2 to
 the first virtual ground, not built) is printed beside the stretch row.
 
 ### Planted faults
@@ -223,7 +224,7 @@ the first virtual ground, not built) is printed beside the stretch row.
 |---|---|---|
 | `tests/faults/miller_quarter.patch` | OTA1's Miller capacitors entered and drawn at a quarter of their area | `ota1_pm` (with the layout rebuilt) |
 | `tests/faults/rs_legs_crossed.patch` | the second Rs units wired to the wrong virtual grounds in the layout | LVS in `signoff/core.toml` |
-| `tests/faults/adder_r2_three_units.patch` | the adder's R2 built of three units a leg, not six | `sndr` in the model (62.5 dB at ss_hot on a patched copy) |
+| `tests/faults/adder_r2_three_units.patch` | the adder's R2 built of three units a leg, not six | `sndr` in the model (62.47 dB at ss_cold, 62.50 dB at ss_hot, faults check of the CI run of f78dfff) |
 | `tests/faults/pass_high_exclusive.patch` | the window's upper edge compared with `<` | `logic_bench` |
 | `tests/faults/tie_enable_inverted.patch` | the input ties enabled through an inverter | `selftest_count`, release bar only (count 130 at tt, `runs/faults.md`) |
 
