@@ -30,9 +30,10 @@ xbufdone doneraw 0 0 vddd vddd test_done sky130_fd_sc_hd__buf_2
 csdo test_sdo 0 5p
 cdone test_done 0 5p
 
-* reltol 3e-4 resolves the comparator and the retiming tap in separate time steps; at 1e-3
-* steps of 0.5 ns collapsed the delay line and the flop kept stale decisions
-.option klu reltol=3e-4 bypass=1
+* reltol 1e-3 with the clock source's breakpoints: they cap the steps through the comparator's
+* edge at about 0.3 ns, so the comparator and the retiming tap resolve in separate steps, which
+* reltol 3e-4 once did alone at 1.7 times the time points (runs/decisions.md)
+.option klu reltol=1e-3 bypass=1
 
 .control
 save v(clk) v(test_sdo) v(test_done) v(test_mode) v(xdut.y1p) v(xdut.y1n) v(dout) v(xdut.clkc) v(xdut.qp) v(xdut.qn) v(xdut.xdac.vbp_filtered) v(xdut.xdac.vbn_filtered) v(xdut.xdac.vbnc_filtered)

@@ -9,9 +9,10 @@ vsp sp 0 sin(0.6 0.353553 3.35k 0 0 44)
 vsn sn 0 sin(0.6 -0.353553 3.35k 0 0 44)
 vtest test_mode 0 0
 
-* reltol 3e-4 resolves the comparator and the retiming tap in separate time steps; at 1e-3
-* steps of 0.5 ns collapsed the delay line and the flop kept stale decisions
-.option klu reltol=3e-4 bypass=1
+* reltol 1e-3 with the clock source's breakpoints: they cap the steps through the comparator's
+* edge at about 0.3 ns, so the comparator and the retiming tap resolve in separate steps, which
+* reltol 3e-4 once did alone at 1.7 times the time points (runs/decisions.md)
+.option klu reltol=1e-3 bypass=1
 
 .control
 save v(clk) v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.clkc) v(xdut.qp) v(xdut.qn) v(vdda) i(vdda) v(xdut.xdac.vbp_filtered) v(xdut.xdac.vbn_filtered) v(xdut.xdac.vbnc_filtered)

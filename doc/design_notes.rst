@@ -222,3 +222,15 @@ PWL with the same waveform and a point every 0.5 ns for 3 ns after the rising
 edge, which caps those steps near 0.25 ns at no measurable cost. The dc deck
 at ff_cold then took no wrong decision, with 0.28 ns the largest step at any
 comparator edge (``runs/decisions.md``).
+
+**CI past its hour.** CI took 112.8 minutes in the run of f78dfff, and the
+loop decks took most of it. At reltol 3e-4 a clock took 272 time points, 220
+of them in the 5 ns after the two clock edges, where the delay line, the phase
+chains, the flop and the comparator switch in turn. Once the breakpoints cap
+the steps at the comparator's edge, the tight tolerance no longer has work to
+do there: at reltol 1e-3 a clock takes 162 points and the dc deck about 40 %
+less time, with no wrong decision at tt, ss_cold or ff_cold, the largest step
+at a comparator edge 0.11 to 0.18 ns, and densities, counts and swings within
+one decision and 0.9 % of the supply of the reltol 3e-4 runs. The loop decks
+now run at reltol 1e-3 (``runs/decisions.md``). The model bench's dc run, the
+longest of its decks, now runs beside its block decks.

@@ -154,7 +154,9 @@ schematic. The cases below are numbered as that review numbered its findings.
        previous decision.
      - high
      - reltol 3e-4 with ``.option bypass=1`` and a 20 ns ceiling, chosen
-       against reltol 1e-4 references (``runs/decisions.md``). Every loop run
+       against reltol 1e-4 references; since the clock source's breakpoints
+       cap the steps at the comparator's edge, reltol 1e-3
+       (``runs/decisions.md``). Every loop run
        prints ``wrong_decisions`` against an adder difference of more than
        1 mV at the comparator's edge.
      - Rows ``decisions_*`` at every corner, in mismatch and at both input

@@ -6,8 +6,10 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import time
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -415,26 +417,39 @@ ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulatio
 
 
 def ngspice(deck, folder, minutes=10):
-    """Run a deck in folder; fails on a non-zero exit, an error line or a failed measure. Returns CPU seconds."""
+    """Run a deck in folder; fails on a non-zero exit, an error line or a failed measure.
+
+    Returns the CPU seconds of this ngspice process alone, so that two runs at once are counted apart.
+    """
     folder = Path(folder)
     (folder / ".spiceinit").write_text(SPICE_INIT)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
     log = folder / f"{Path(deck).stem}.log"
-    started = os.times()
+    timed_out = threading.Event()
     with open(log, "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
+                                   env=environment)
+
+        def stop():
+            timed_out.set()
+            process.kill()
+
+        timer = threading.Timer(60 * minutes, stop)
+        timer.start()
         try:
-            result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
-                                    env=environment, timeout=60 * minutes)
-        except subprocess.TimeoutExpired:
-            raise MeasurementError(f"{deck}: ngspice ran past {minutes} minutes") from None
-    finished = os.times()
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+    if timed_out.is_set():
+        raise MeasurementError(f"{deck}: ngspice ran past {minutes} minutes")
     text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise MeasurementError(f"{deck}: ngspice exited with {result.returncode}; see {log}")
+    if process.returncode != 0:
+        raise MeasurementError(f"{deck}: ngspice exited with {process.returncode}; see {log}")
     bad = ERRORS.search(text)
     if bad:
         raise MeasurementError(f"{deck}: {bad.group(0).strip()} (see {log})")
-    return finished.children_user + finished.children_system - started.children_user - started.children_system
+    return usage.ru_utime + usage.ru_stime
 
 
 # Parameters from the block runs
@@ -725,6 +740,20 @@ def run_corner(corner, folder, header_path, netlist_path, entry, source, transis
     header = Path(header_path).read_text()
     netlist = Path(netlist_path).read_text()
     started = time.time()
+    # The transistor dc run is the longest deck; it runs beside the block decks and the model, two
+    # ngspice processes of one thread each, so that the bench takes about half its serial time.
+    pool = ThreadPoolExecutor(max_workers=1)
+    try:
+        dc_run = pool.submit(transistor_dc, folder, header_path, netlist_path, float(entry["vdd"])) if transistors else None
+        return evaluate_corner(corner, folder, header, netlist, header_path, netlist_path, entry, source, dc_run,
+                               points, started, out)
+    finally:
+        pool.shutdown(wait=True)
+
+
+def evaluate_corner(corner, folder, header, netlist, header_path, netlist_path, entry, source, dc_run, points, started,
+                    out=print):
+    """Block runs, the model, and the density against the transistor dc run that dc_run gives (or None)."""
     terms, cpu = block_runs(folder, header_path, netlist_path, report=out)
     terms["netlist"] = second_integrator_ratio(netlist, header)
     blocks = assemble(corner, entry, source, header, netlist, terms)
@@ -739,8 +768,8 @@ def run_corner(corner, folder, header_path, netlist_path, entry, source, transis
                "recovery_us": figures["recovery_us"], "noise_uv": blocks.noise_uv,
                "decimator_ripple_db": figures["decimator_ripple_db"],
                "decimator_alias_rejection_db": figures["decimator_alias_rejection_db"]}
-    if transistors:
-        measured, state, seconds = transistor_dc(folder, header_path, netlist_path, blocks.supply)
+    if dc_run is not None:
+        measured, state, seconds = dc_run.result()
         cpu += seconds
         density = model_density(blocks, state)
         out(f"  [transistors, {source}] dc run: ones density {measured['ones_density']:.4f}, "
@@ -760,7 +789,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Behavioural model of the modulator at a corner.")
     parser.add_argument("--corner", default="ss", help="a corner of signoff/corners.toml, or ss for ss_cold and ss_hot")
     parser.add_argument("--skip-transistor-dc", action="store_true",
-                        help="leave out the transistor dc run (about 20 minutes of one core), so no density_error")
+                        help="leave out the transistor dc run (about 4 minutes of one core at tt), so no density_error")
     parser.add_argument("--ideal", action="store_true", help="only the ideal loop, no block runs")
     parser.add_argument("--points", type=int, default=POINTS, help="clocks of each SNDR run")
     parser.add_argument("--out", default="build/model", help="run folder, standalone")

@@ -250,3 +250,30 @@ def test_model_without_the_kit_fails(monkeypatch, tmp_path):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(name, raising=False)
     assert model.main(["--corner", "tt", "--skip-transistor-dc", "--out", str(tmp_path / "run")]) == 1
+
+
+def busy_deck(folder, name, stop_s="2m"):
+    """An RC ladder whose transient takes about a second of CPU at a 1 ns ceiling."""
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    ladder = "".join(f"r{i} n{i} n{i + 1} 1k\nc{i} n{i + 1} 0 1p\n" for i in range(20))
+    deck.write_text(f"{name}\nv1 n0 0 sin(0 1 1meg)\n{ladder}.control\ntran 1n {stop_s} 0 1n\n"
+                    "meas tran peak max v(n20)\n.endc\n.end\n")
+    return deck
+
+
+def test_ngspice_counts_each_run_alone(tmp_path):
+    alone = model.ngspice(busy_deck(tmp_path / "alone", "alone", "0.5m"), tmp_path / "alone", minutes=2)
+    assert alone > 0.05
+    decks = [(busy_deck(tmp_path / f"both{i}", f"both{i}", "0.5m"), tmp_path / f"both{i}") for i in range(2)]
+    with model.ThreadPoolExecutor(max_workers=2) as pool:
+        together = list(pool.map(lambda pair: model.ngspice(*pair, minutes=2), decks))
+    # two runs at once each report about their own CPU, not the sum of both
+    for seconds in together:
+        assert 0.5 * alone < seconds < 1.6 * alone
+
+
+def test_ngspice_past_its_minutes_fails(tmp_path):
+    deck = busy_deck(tmp_path, "long", "200m")
+    with pytest.raises(MeasurementError, match="ran past"):
+        model.ngspice(deck, tmp_path, minutes=0.02)

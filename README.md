@@ -189,9 +189,10 @@ supply ramp and release rst_n at 8 us through a buffer.
 
 `wrong_decisions` counts decisions that go against an adder difference of
 more than 1 mV at the comparator's clock edge. The loop decks run at reltol
-3e-4 with `.option bypass=1` and a 20 ns step ceiling, and their clock source
+1e-3 with `.option bypass=1` and a 20 ns step ceiling, and their clock source
 has a breakpoint every 0.5 ns for 3 ns after each rising edge, so that no
-time step spans the comparator's regeneration (`runs/decisions.md`).
+time step spans the comparator's regeneration; without the breakpoints they
+needed reltol 3e-4, at 1.7 times the time points (`runs/decisions.md`).
 
 The noise figure is an estimate from `.noise`, because ngspice has no periodic
 noise analysis. The binding figure counts the DAC and reference current noise

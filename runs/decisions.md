@@ -79,3 +79,51 @@ Two looser settings were tried on the same 16 us part for their cost alone:
 abstol 1e-10 with vntol 1e-5 (62,220 iterations, no gain) and trtol 12
 (55,607 iterations, 12 % fewer); neither was taken, because neither was run
 through the decision count.
+
+## Tolerance with the breakpoint clock
+
+The breakpoints cap the steps around the comparator's edge by themselves, so
+the tolerance that once had to do so was tried again for the cost of CI. All
+runs are of commit 53294e9's decks through `signoff sim
+signoff/oromixedloop.toml BENCH --samples 0`, in copies of the project that
+differ only in the `.option` line of the loop decks, five to seven runs
+sharing the eight cores.
+
+A 30 us part of the dc deck at tt (77 clocks), points counted from 12 us,
+steps taken around the 53 comparator edges after 9 us (the largest step that
+overlaps 0.2 ns before to 1.5 ns after the rise of clkc):
+
+| reltol | points per clock | wall s | largest step at the comparator edge |
+|---|---|---|---|
+| 3e-4 | 272 | 98 | 0.096 ns |
+| 5e-4 | 216 | 91 | |
+| 1e-3 | 162 | 59 | 0.161 ns (299 edges of the whole run below) |
+
+At reltol 3e-4, 122 of the 272 points of a clock fall in the 5 ns after the
+rising edge and 98 in the 5 ns after the falling one, where the delay line,
+the phase chains, the flop and the comparator switch one after another; at
+1e-3 these are 73 and 46 of 162. A second, unloaded delay line of eight cells
+added to the clock block for a cost test left the points per clock unchanged
+(161.5) and raised the time by about a third (77 s against 59 s, under
+somewhat different loads), so the cost of a point follows the number of
+devices, and the clock block holds 152 of the modulator's 363 transistors.
+
+The whole decks at reltol 1e-3, wall time with six runs sharing the cores:
+
+| Run | wall s | ones_density or count | swing low / high % | wrong_decisions | largest step at the comparator edge |
+|---|---|---|---|---|---|
+| dc tt | 244 | 0.6211 | 38.36 / 63.11 | 0 | 0.161 ns |
+| dc ss_cold | 266 | 0.6211 | 40.00 / 61.03 | 0 | 0.175 ns |
+| dc ff_cold | 261 | 0.6211 | 36.35 / 65.13 | 0 | 0.111 ns |
+| selftest ff_cold | 313 | count 160, pass 1 | | 0 | |
+| sine ff_cold | 409 | tone -3.18 dBFS | 35.67 / 65.96 | 0 | 0.110 ns |
+
+Against the CI runs at reltol 3e-4 (dc tt 0.6211 and 39.25 / 62.21 % in the
+run of 85c7975; dc ff_cold 0.6250, self-test count 158 to 160 and sine ff_cold
+35.32 / 66.23 % in the run of f78dfff), the densities and counts agree within
+one decision in 256 and the swings within 0.9 % of the supply, as the
+settings without wrong decisions did in the first table. The
+loop decks (dc, sine, selftest and overload, and the model bench's dc run,
+which is the dc deck) now run at reltol 1e-3 with `.option bypass=1`, the
+20 ns ceiling and the breakpoint clock; the rows on `wrong_decisions` hold
+every run of CI to the same count.
