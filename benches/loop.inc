@@ -10,12 +10,16 @@ rrefsrc vrefsrc vref 1k
 
 * 2.56 MHz clock with 1 ns edges, through 50 Ohm into a clock buffer on vddd,
 * so that its swing follows the digital supply as it ramps
-* The points every 0.5 ns up to 3 ns after the rising edge are breakpoints, so no time step
-* through the comparator's regeneration and the retiming flop's clock exceeds about 0.25 ns.
-* Without them a 0.5 ns step at ff_cold spanned the comparator's edge and the flop kept
-* the previous decision.
-vclk clksrc 0 pwl(0 0 0.5n {vdd/2} 1n {vdd} 1.5n {vdd} 2n {vdd} 2.5n {vdd} 3n {vdd}
-+ 195.3125n {vdd} 196.3125n 0 390.625n 0) r=0
+* The points every 0.25 ns for 3 ns from the rising edge and for 2 ns from the falling one are
+* breakpoints, so no time step through the comparator's regeneration, the retiming flop's clock
+* or the falling edge exceeds 0.25 ns. With a 0.5 ns step across the comparator's edge at
+* ff_cold the flop kept the previous decision, and with points only every 0.5 ns after the
+* rising edge the flop's output flipped in a 0.32 ns step across a falling edge at ff_cold
+* (runs/decisions.md).
+vclk clksrc 0 pwl(0 0 0.25n {vdd/4} 0.5n {vdd/2} 0.75n {3*vdd/4} 1n {vdd} 1.25n {vdd} 1.5n {vdd}
++ 1.75n {vdd} 2n {vdd} 2.25n {vdd} 2.5n {vdd} 2.75n {vdd} 3n {vdd}
++ 195.3125n {vdd} 195.5625n {3*vdd/4} 195.8125n {vdd/2} 196.0625n {vdd/4} 196.3125n 0
++ 196.5625n 0 196.8125n 0 197.3125n 0 390.625n 0) r=0
 rclk clksrc clkpad 50
 xclkpad clkpad 0 0 vddd vddd clk sky130_fd_sc_hd__clkbuf_4
 

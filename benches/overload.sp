@@ -9,12 +9,12 @@ vsp sp 0 pwl(0 {vicm+0.125} 50u {vicm+0.125} 50.01u {vicm+0.6} 75u {vicm+0.6} 75
 vsn sn 0 pwl(0 {vicm-0.125} 50u {vicm-0.125} 50.01u {vicm-0.6} 75u {vicm-0.6} 75.01u {vicm-0.125})
 vtest test_mode 0 0
 
-* the loop benches' settings: reltol 1e-3 with the clock source's breakpoints
+* the loop benches' settings: reltol 1e-3, the clock source's breakpoints and a 5 ns ceiling
 .option klu reltol=1e-3 bypass=1
 
 .control
 save v(clk) v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.clkc) v(xdut.qp) v(xdut.qn)
-tran 0.5n 126u 0 20n
+tran 0.5n 126u 0 5n
 set wr_singlescale
 set wr_vecnames
 wrdata loop.txt v(clk) v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.clkc) v(xdut.qp) v(xdut.qn)

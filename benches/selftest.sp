@@ -30,9 +30,10 @@ xbufdone doneraw 0 0 vddd vddd test_done sky130_fd_sc_hd__buf_2
 csdo test_sdo 0 5p
 cdone test_done 0 5p
 
-* reltol 1e-3 with the clock source's breakpoints: they cap the steps through the comparator's
-* edge at about 0.3 ns, so the comparator and the retiming tap resolve in separate steps, which
-* reltol 3e-4 once did alone at 1.7 times the time points (runs/decisions.md)
+* reltol 1e-3 with the clock source's breakpoints and a 5 ns step ceiling. The breakpoints cap
+* the steps through the comparator's edge, so the comparator and the retiming tap resolve in
+* separate steps; the ceiling keeps the step into each clock edge short, because after a 17 ns
+* step the retiming flop's output flipped in the first step of the edge (runs/decisions.md)
 .option klu reltol=1e-3 bypass=1
 
 .control
@@ -40,7 +41,7 @@ save v(clk) v(test_sdo) v(test_done) v(test_mode) v(xdut.y1p) v(xdut.y1n) v(dout
 * The bridges of the co-simulated logic would cut trtol to 1 for the whole circuit and
 * take four times the time points; they carry only logic levels, so the default stays.
 set xtrtol=7
-tran 0.5n 144.53u 0 20n
+tran 0.5n 144.53u 0 5n
 * drift of the DAC's filtered bias lines over the counted clocks, 5 us averages at both ends
 meas tran vbp_start avg v(xdut.xdac.vbp_filtered) from=26u to=31u
 meas tran vbp_end avg v(xdut.xdac.vbp_filtered) from=139.5u to=144.5u

@@ -9,14 +9,15 @@ vsp sp 0 sin(0.6 0.353553 3.35k 0 0 44)
 vsn sn 0 sin(0.6 -0.353553 3.35k 0 0 44)
 vtest test_mode 0 0
 
-* reltol 1e-3 with the clock source's breakpoints: they cap the steps through the comparator's
-* edge at about 0.3 ns, so the comparator and the retiming tap resolve in separate steps, which
-* reltol 3e-4 once did alone at 1.7 times the time points (runs/decisions.md)
+* reltol 1e-3 with the clock source's breakpoints and a 5 ns step ceiling. The breakpoints cap
+* the steps through the comparator's edge, so the comparator and the retiming tap resolve in
+* separate steps; the ceiling keeps the step into each clock edge short, because after a 17 ns
+* step the retiming flop's output flipped in the first step of the edge (runs/decisions.md)
 .option klu reltol=1e-3 bypass=1
 
 .control
 save v(clk) v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.clkc) v(xdut.qp) v(xdut.qn) v(vdda) i(vdda) v(xdut.xdac.vbp_filtered) v(xdut.xdac.vbn_filtered) v(xdut.xdac.vbnc_filtered)
-tran 0.5n 201u 0 20n
+tran 0.5n 201u 0 5n
 * drift of the DAC's filtered bias lines over the counted clocks, 5 us averages at both ends
 meas tran vbp_start avg v(xdut.xdac.vbp_filtered) from=26u to=31u
 meas tran vbp_end avg v(xdut.xdac.vbp_filtered) from=196u to=201u

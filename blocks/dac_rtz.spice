@@ -9,20 +9,22 @@ XMPDC ibdac vbpc vbpcd vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=
 
 * unit gate filters
 * The noise of the reference and of every bias diode reaches all units in the same sense, so
-* each line reaches the units through a pseudo-resistor (37 GOhm at ss_hot) onto a MIM to its
-* rail. The MIM must outweigh the unit gates, whose capacitance goes to the units' own sources:
-* a gate held only by them follows the sources and loses the degeneration.
+* each line reaches the units through a pseudo-resistor onto a MIM to its rail. The pseudo-
+* resistors are regular-VT PMOS, about 150 GOhm at 85 C at ss and at ff, where the drain junction
+* sets it; an lvt one measured 34 GOhm at ss_hot but 0.35 GOhm at ff, 1.7 V, 85 C. The MIM must
+* outweigh the unit gates, whose capacitance goes to the units' own sources: a gate held only by
+* them follows the sources and loses the degeneration.
 * The PMOS devices sit in n-wells tied to the unfiltered node, and XMBP in an isolated p-well
 * (deep n-well) tied to ibdac, so no junction on a filtered node carries a bias: leakage, and
 * ngspice's gmin across each junction, have nothing to push against behind the pseudo-resistor.
 * XMBP is NMOS because ibdac sits at 0.64 V at ss_cold, where a PMOS bypass barely conducts.
-XMFP vbp_filtered ibdac ibdac ibdac sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMFP vbp_filtered ibdac ibdac ibdac sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMBP vbp_filtered release_n ibdac ibdac sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XCFP vbp_filtered vdda sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=16
-XMFN vbn_filtered vbn vbn vbn sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMFN vbn_filtered vbn vbn vbn sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMBN vbn_filtered release_p vbn vbn sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 XCFN vbn_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=24
-XMFC vbnc_filtered vbnc vbnc vbnc sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMFC vbnc_filtered vbnc vbnc vbnc sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMBC vbnc_filtered release_p vbnc vbnc sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCFC vbnc_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
 
@@ -193,3 +195,8 @@ XMI1N_gtz gtz gt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=
 *   sources.
 * - A W=0.42 L=20 nfet fell in a bin whose Pclm is negative at ss_hot, and ngspice stopped.
 *   The release ramps use series stacks of L=8 instead.
+* - With lvt pseudo-resistors the noise row read 14.96 uV at ff, 1.7 V, 85 C with low
+*   resistors and capacitors (a crossing corner): at zero gate drive they fell to 0.35 GOhm
+*   there, the 29 pF filter's pole rose to about 15 Hz, and their own current noise reached the
+*   unit gates. Regular-VT devices of the same size hold about 150 GOhm there, and the row
+*   reads 6.03 uV at that crossing and 6.06 uV at ss_hot.

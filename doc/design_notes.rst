@@ -185,6 +185,15 @@ regular-threshold PMOS diode at 0.47 V and sat in triode. The mirrors are lvt.
 **A W = 64, L = 32 nfet has no model bin.** Such devices are built as two in
 series.
 
+**DAC noise at fast and hot.** At the crossing ff, 1.7 V, 85 C with low
+resistors and capacitors the noise row read 14.96 uV against at most 8
+(``runs/crossings.md``). The DAC's gate-filter pseudo-resistors were lvt PMOS at
+zero gate drive, which fell from 34 GOhm at ss_hot to 0.35 GOhm there, so the
+filters' poles rose into the band and the pseudo-resistors' own current noise
+reached the unit gates. They are now regular-VT PMOS of the same size, in the
+drawn cell too: about 150 GOhm at 85 C at either process, set by the drain
+junction, and the row reads 6.03 uV at that crossing and 6.06 uV at ss_hot.
+
 **Swings from a loose time step.** With reltol 2e-3 and a 20 ns step ceiling
 the dc run's lowest output read 29.5 % against 38.8 % with reltol 1e-4 and
 2 ns, in three runs of the dc deck at tt on one copy of the blocks. The
@@ -227,10 +236,24 @@ comparator edge (``runs/decisions.md``).
 loop decks took most of it. At reltol 3e-4 a clock took 272 time points, 220
 of them in the 5 ns after the two clock edges, where the delay line, the phase
 chains, the flop and the comparator switch in turn. Once the breakpoints cap
-the steps at the comparator's edge, the tight tolerance no longer has work to
-do there: at reltol 1e-3 a clock takes 162 points and the dc deck about 40 %
-less time, with no wrong decision at tt, ss_cold or ff_cold, the largest step
-at a comparator edge 0.11 to 0.18 ns, and densities, counts and swings within
-one decision and 0.9 % of the supply of the reltol 3e-4 runs. The loop decks
-now run at reltol 1e-3 (``runs/decisions.md``). The model bench's dc run, the
-longest of its decks, now runs beside its block decks.
+the steps at the comparator's edge, reltol 1e-3 took 162 points a clock with
+no wrong decision, and the model bench's dc run now runs beside its block
+decks; CI then took 36.2 minutes (commit ac2c729, ``runs/signoff.md``).
+
+**DOUT glitches at reltol 1e-3.** That run's self-test count of mismatch
+sample 3 read 155 against 159 at reltol 3e-4, though the bit stream read at
+the falling edges held 158 to 160 ones in every 256-clock window. At six
+edges DOUT had fallen to 0 in the first short step after a 17 ns step, before
+CLK rose, and come back at the retiming edge: the retiming flop's state had
+flipped inside one accepted step. The kit's cell netlists give the flop's
+inner nodes almost no capacitance, so the truncation-error test has little to
+hold them by. The self-test logic samples DOUT at the rising CLK and took those
+bits inverted, and the DAC window opens about when DOUT comes back; the post
+script reads DOUT at the falling edges and did not see it. 22 of the 28 loop
+runs of that CI run held such glitches. Gear integration, reltol 5e-4 and
+leaving out device bypass each still glitched; a 5 ns step ceiling removed
+them at the rising edges, but at ff_cold one still came in a 0.32 ns step
+across a falling edge. The loop decks now run at reltol 1e-3 with a 5 ns
+ceiling and clock-source breakpoints every 0.25 ns through both edges, and
+every loop run prints ``dout_glitches``, which rows hold at 0
+(``runs/decisions.md``).

@@ -155,7 +155,9 @@ schematic. The cases below are numbered as that review numbered its findings.
      - high
      - reltol 3e-4 with ``.option bypass=1`` and a 20 ns ceiling, chosen
        against reltol 1e-4 references; since the clock source's breakpoints
-       cap the steps at the comparator's edge, reltol 1e-3
+       cap the steps at the comparator's edge, reltol 1e-3 with a 5 ns
+       ceiling and breakpoints every 0.25 ns through both clock edges, which
+       also keep the retiming flop from flipping inside a step
        (``runs/decisions.md``). Every loop run
        prints ``wrong_decisions`` against an adder difference of more than
        1 mV at the comparator's edge.
@@ -241,9 +243,10 @@ schematic. The cases below are numbered as that review numbered its findings.
      - A clock cost 1.6 s of CPU, mostly set by the clock block.
      - medium
      - The simulator settings were chosen for correct decisions at about the
-       old cost. The clock block was not trimmed; it stays on the pending
-       list.
-     - CPU rate of one dc run at tt in the README.
+       old cost. The clock block was not trimmed; the loop decks' tolerance
+       and the model bench's dc run beside its block decks brought CI under
+       its hour (``runs/signoff.md``).
+     - CI time in the README.
    * - L12
      - ``.ci/run`` installed into the first python3 on PATH.
      - medium
@@ -256,3 +259,14 @@ schematic. The cases below are numbered as that review numbered its findings.
      - The plot note, the README's CPU figures and ``runs/noise.md`` were
        corrected; every noise attempt from 4 on has its patch.
      - ``runs/noise.md``.
+   * - L14
+     - At reltol 1e-3 with a 20 ns ceiling the retiming flop's output
+       flipped inside single steps at the clock edges (22 of 28 loop runs
+       of the CI run of ac2c729, up to 10 a run); the self-test logic took
+       the flipped bits, and one mismatch count read 155 against 159.
+     - high
+     - A 5 ns step ceiling and clock-source breakpoints every 0.25 ns
+       through both clock edges (``runs/decisions.md``).
+     - ``dout_glitches`` in every loop run and rows ``glitches_*`` at 0 in
+       the same runs as ``decisions_*``; unit tests of the count (known
+       answer, a DOUT retimed on the wrong edge, a missing clock).

@@ -408,10 +408,10 @@ fet xmpwd $pfet_lvt 8 4 {spwd vbpc vbpc} spwd
 snake xrpwd 353 8 vdda spwd
 
 # gate filters, each pseudo-resistor and bypass in the well of its unfiltered node
-fet xmfp $pfet_lvt 0.42 8 {vbp_filtered ibdac ibdac} ibdac
-fet xmfn $pfet_lvt 0.42 8 {vbn_filtered vbn vbn} vbn
+fet xmfp sky130::sky130_fd_pr__pfet_01v8 0.42 8 {vbp_filtered ibdac ibdac} ibdac
+fet xmfn sky130::sky130_fd_pr__pfet_01v8 0.42 8 {vbn_filtered vbn vbn} vbn
 fet xmbn $pfet_lvt 10 0.35 {vbn release_p vbn_filtered release_p vbn} vbn
-fet xmfc $pfet_lvt 0.42 8 {vbnc_filtered vbnc vbnc} vbnc
+fet xmfc sky130::sky130_fd_pr__pfet_01v8 0.42 8 {vbnc_filtered vbnc vbnc} vbnc
 fet xmbc $pfet_lvt 2 0.5 {vbnc release_p vbnc_filtered} vbnc
 
 # XMBP in an isolated p-well on ibdac

@@ -4,7 +4,8 @@ The loop benches write one table (loop.txt) with the clock, DOUT, the four
 integrator outputs, the comparator's clock and its two inputs. DOUT is retimed
 a few nanoseconds after the rising clock edge, so we read it at each falling
 edge, and check it against the sign of the adder's difference at the
-comparator's own rising edge just before.
+comparator's own rising edge just before, and count any change of DOUT away from
+the retiming edge.
 """
 
 import math
@@ -28,6 +29,10 @@ COMPARATOR = ("v(xdut.clkc)", "v(xdut.qp)", "v(xdut.qn)")
 DECISION_MARGIN = 1e-3
 # The difference is read where the comparator clock starts to rise, before any kickback
 CLOCK_START = 0.1
+# DOUT changes only when the retiming flop's clock, tap 6 of the delay line, rises: 1.8 to 3.3 ns
+# after CLK over the corners. A change outside this window after a rising CLK is a glitch, which
+# the self-test logic, sampling DOUT at the rising CLK, and the DAC window would take.
+RETIME_WINDOW = (0.5e-9, 12e-9)
 
 
 def sample_bits(time, clock, dout, threshold, skip, clocks):
@@ -75,6 +80,19 @@ def wrong_decisions(time, clock, comparator_clock, difference, dout, supply, ski
     return int(np.count_nonzero(wrong)), offset, float(np.min(np.abs(levels)))
 
 
+def dout_glitches(time, clock, dout, threshold, start, stop, window=RETIME_WINDOW):
+    """DOUT crossings between start and stop that fall outside the retiming window after a rising CLK."""
+    rising = crossings(time, clock, threshold, rising=True)
+    changes = np.sort(np.concatenate([crossings(time, dout, threshold, rising=True),
+                                      crossings(time, dout, threshold, rising=False)]))
+    changes = changes[(changes >= start) & (changes <= stop)]
+    index = np.searchsorted(rising, changes, side="right") - 1
+    if np.any(index < 0):
+        raise MeasurementError("DOUT changes in the counted clocks before any rising clock edge")
+    delay = changes - rising[index]
+    return int(np.count_nonzero((delay < window[0]) | (delay > window[1])))
+
+
 def ones_density(bits):
     if len(bits) == 0:
         raise MeasurementError("no bits")
@@ -114,7 +132,13 @@ def decisions(kind, table, supply):
     clock, qp, qn = (table[name] for name in COMPARATOR)
     wrong, offset, smallest = wrong_decisions(table["time"], table["v(clk)"], clock, qp - qn, table["v(dout)"], supply,
                                               run["skip"], run["clocks"])
-    return {"wrong_decisions": wrong, "comparator_offset_mv": 1e3 * offset, "smallest_difference_mv": 1e3 * smallest}
+    # from the rising edge before the first counted bit to the one after the last
+    falling = crossings(table["time"], table["v(clk)"], supply / 2, rising=False)
+    start = falling[run["skip"]] - 0.75 * PERIOD
+    stop = falling[run["skip"] + run["clocks"] - 1] + 0.25 * PERIOD
+    glitches = dout_glitches(table["time"], table["v(clk)"], table["v(dout)"], supply / 2, start, stop)
+    return {"wrong_decisions": wrong, "comparator_offset_mv": 1e3 * offset, "smallest_difference_mv": 1e3 * smallest,
+            "dout_glitches": glitches}
 
 
 def measure(kind, table, supply):

@@ -773,7 +773,8 @@ def evaluate_corner(corner, folder, header, netlist, header_path, netlist_path, 
         cpu += seconds
         density = model_density(blocks, state)
         out(f"  [transistors, {source}] dc run: ones density {measured['ones_density']:.4f}, "
-            f"{measured['wrong_decisions']} decisions against the adder, {seconds:.0f} s of CPU")
+            f"{measured['wrong_decisions']} decisions against the adder, {measured['dout_glitches']} DOUT glitches, "
+            f"{seconds:.0f} s of CPU")
         out(f"  [{label(blocks)}] ones density from the same start (y1 {state['y1'] * 1e3:.1f} mV, "
             f"y2 {state['y2'] * 1e3:.1f} mV): {density:.4f}")
         results |= {"transistor_density": measured["ones_density"], "model_density": density,

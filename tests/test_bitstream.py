@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 
 from oromixedloop import FCLK, PERIOD, MeasurementError
-from oromixedloop.bitstream import RUNS, main, measure, ones_density, sample_bits, swings_pct, tone_amplitude, wrong_decisions
+from oromixedloop.bitstream import (RUNS, dout_glitches, main, measure, ones_density, sample_bits, swings_pct, tone_amplitude,
+                                   wrong_decisions)
 from oromixedloop.loop import simulate
 
 
@@ -164,7 +165,9 @@ def test_dc_run_prints_decisions():
     figures = measure("dc", table, 1.8)
     assert figures["wrong_decisions"] == 0
     assert figures["smallest_difference_mv"] == pytest.approx(10)
-    assert set(measure("selftest", table, 1.8)) == {"wrong_decisions", "comparator_offset_mv", "smallest_difference_mv"}
+    assert figures["dout_glitches"] == 0
+    assert set(measure("selftest", table, 1.8)) == {"wrong_decisions", "comparator_offset_mv", "smallest_difference_mv",
+                                                   "dout_glitches"}
 
 
 def write_table(path, table):
@@ -249,3 +252,53 @@ def test_scattered_wrong_decisions_are_not_absorbed():
         differences[index] = 0.025 if index % 40 == 20 else -0.025
         bits[index] = 0 if differences[index] > 0 else 1
     assert decided(comparator_table(bits, differences), 1, 199)[0] == len(flipped)
+
+
+def glitched(bits, glitches, delay=2.5e-9, steps=800, supply=1.8):
+    """clocked() on a 0.49 ns grid, with DOUT inverted from 0.3 ns before each listed clock's rising edge to its retiming."""
+    time, clock, dout = clocked(bits, delay=delay, steps=steps, supply=supply)
+    for number in glitches:
+        edge = number * PERIOD
+        span = (time >= edge - 0.3e-9) & (time < edge + delay)
+        dout[span] = supply - dout[span]
+    return time, clock, dout
+
+
+def test_clean_dout_has_no_glitch():
+    pattern = [1, 0, 0, 1, 1, 0, 1, 0]
+    time, clock, dout = glitched(pattern, [])
+    assert dout_glitches(time, clock, dout, 0.9, PERIOD / 2, time[-1]) == 0
+
+
+def test_dout_changing_before_the_clock_edge_is_a_glitch():
+    # clock 3 keeps its bit 1 (a glitch to 0 and back), clock 5 changes 1 -> 0 early: the early
+    # crossing of each counts once, the return at the retiming edge does not
+    pattern = [1, 0, 1, 1, 1, 1, 0, 0]
+    time, clock, dout = glitched(pattern, [3, 6])
+    assert dout_glitches(time, clock, dout, 0.9, PERIOD / 2, time[-1]) == 2
+    # the window limits the count to the counted clocks
+    assert dout_glitches(time, clock, dout, 0.9, 4 * PERIOD - 1e-9, time[-1]) == 1
+
+
+def test_glitch_count_keys_on_the_rising_edge():
+    # a DOUT retimed on the falling edge changes 195 ns after each rising one: every change counts
+    pattern = [1, 0, 1, 0, 1, 0]
+    time, clock, dout = glitched(pattern, [], delay=PERIOD / 2 + 2.5e-9)
+    assert dout_glitches(time, clock, dout, 0.9, PERIOD, time[-1]) == 5
+
+
+def test_glitch_count_without_a_clock_edge_fails():
+    time, clock, dout = glitched([1, 0, 1, 0], [])
+    with pytest.raises(MeasurementError):
+        dout_glitches(time, np.zeros_like(clock), dout, 0.9, PERIOD / 2, time[-1])
+
+
+def test_dc_run_counts_glitches():
+    pattern = [1, 1, 0, 1, 0, 1, 1, 0] * 50
+    table = loop_table(pattern)
+    number = 64 + 100
+    edge = number * PERIOD
+    span = (table["time"] >= edge - 0.3e-9) & (table["time"] < edge + 8e-9)
+    assert np.count_nonzero(span) > 0
+    table["v(dout)"][span] = 1.8 - table["v(dout)"][span]
+    assert measure("dc", table, 1.8)["dout_glitches"] == 1

@@ -33,6 +33,7 @@ cw_decisionb decisionb 0 15f
 
 * gear, reltol 1e-4 and a 1 ns ceiling resolve the StrongARM's regeneration on this short run;
 * the loop benches use trapezoidal integration at reltol 1e-3 with breakpoints at the clock edge
+* and a 5 ns ceiling
 .option method=gear reltol=1e-4
 
 .control

@@ -114,6 +114,32 @@ has 0.335 V across it in idle and is saturated, its current changes by 0.016 uA,
 with gp near the supply (a lower Vdsat, or a class AB bias that places gp lower) would remove
 the offset.
 
+## Second run, with regular-VT pseudo-resistors
+
+After the noise miss at ff_hot_low, the three gate-filter pseudo-resistors of dac_rtz (XMFP,
+XMFN, XMFC) became regular-VT PMOS of the same size, in the schematic and in the drawn cell
+(the layout passed DRC, LVS and extraction through `signoff run signoff/core.toml --only
+drc,lvs,pex`). A single such device with gate, source and well on one node and 1 mV across it
+measured 153.5 GOhm at ff_hot_low and 153.7 GOhm at ss_hot_rclow, where the drain junction
+sets it; the lvt device measured 0.353 and 34.4 GOhm (`.op` of a one-device deck on the
+corners' model headers). `make crossings` ran again on 2026-12-21 from 14:34 to 14:46 UTC
+in a copy of the working tree after commit ac2c729 that held this change and no other change
+to a block bench's deck, block or post script (22 min of CPU, shared with other runs).
+
+| Row | Limit | ss_cold_rclow | ss_hot_rclow | ff_hot_low | ff_cold_rchigh | fs_cold | sf_cold |
+|---|---|---|---|---|---|---|---|
+| noise (uV) | at most 8 | 4.911 | 5.571 | 6.029 | 5.232 | 5.276 | 5.227 |
+| noise_dac_uv (uV) | | 3.861 | 4.323 | 4.707 | 4.016 | 4.069 | 4.024 |
+| vcm_load (mV) | at most 5 | 2.461 | 3.115 | **7.570** | 2.475 | 2.715 | 2.750 |
+
+Every other row read within 0.1 % of the first run (ota1_pm 69.00 to 85.60
+deg, settle 26.03 to 43.84 ns, ota2_cm 3.90 to 19.86 mV, vref_startup 0.388 to 6.764 us,
+vcm_buffer_pm 69.28 to 72.90 deg, timing margins 0.444 ns or more). The noise row is met at
+every crossing; vcm_load at ff_hot_low is still missed, as the change does not touch the
+buffer. At the sign-off corners the noise bench read 6.06 uV at ss_hot (6.065 before), 5.27 at
+ss_cold, 4.90 at ff_cold and 5.42 at tt on the schematics, and 6.055 uV at ss_hot with both
+cells extracted.
+
 ## Near the limit and without a row
 
 - ota2_cm reads 19.86 mV at ff_hot_low against at most 20 mV, about twice its worst sign-off

@@ -124,6 +124,77 @@ run of 85c7975; dc ff_cold 0.6250, self-test count 158 to 160 and sine ff_cold
 one decision in 256 and the swings within 0.9 % of the supply, as the
 settings without wrong decisions did in the first table. The
 loop decks (dc, sine, selftest and overload, and the model bench's dc run,
-which is the dc deck) now run at reltol 1e-3 with `.option bypass=1`, the
-20 ns ceiling and the breakpoint clock; the rows on `wrong_decisions` hold
-every run of CI to the same count.
+which is the dc deck) were set to reltol 1e-3 with `.option bypass=1`, the
+20 ns ceiling and the breakpoint clock in commit ac2c729. That setting took
+DOUT glitches, which the next section describes; the ceiling is now 5 ns.
+
+## DOUT glitches at reltol 1e-3, and the 5 ns step ceiling
+
+The CI run of ac2c729 (reltol 1e-3, 20 ns ceiling) passed, but its self-test
+count of mismatch sample 3 read 155 against 159 at reltol 3e-4. The same run
+folder run again at both settings gave 155 and 159 again, and the bit streams
+read at the falling edges held 158 to 160 ones in every 256-clock window of
+the counted part at both settings. The logic had counted different bits: at
+six clock edges of the reltol 1e-3 run DOUT fell from 1.8 V to 0 in the first
+0.27 ns step after the clock source's breakpoint, which followed a 17 ns
+step, before CLK had risen, and returned at the retiming edge 3.4 ns later.
+The self-test logic samples DOUT at the rising CLK and took those six bits
+inverted, and the DAC window opens about when DOUT returns. The post script
+reads DOUT at the falling edges, where it was right again, so
+`wrong_decisions` did not see it. Every loop run prints `dout_glitches` now,
+the number of DOUT crossings that fall outside 0.5 to 12 ns after a rising
+CLK over the counted clocks, and rows `glitches_*` hold it at 0 in every run
+that the `decisions_*` rows cover.
+
+Read from the loop tables of the CI run of ac2c729 (DOUT crossings more than
+300 ns after a rising CLK, from 10 us on): the dc runs held 0 to 9 glitches
+(9 in tt sample 3), the sine runs 1 to 10 (10 at ff_cold) and the self-test
+runs 0 to 6; 22 of the 28 loop runs held at least one. `dout_glitches` on the
+same tables reads 9 for dc tt sample 3 and 10 for sine ff_cold.
+
+The first 50 us of the self-test deck of tt sample 3 (folder copied from that
+CI run, the same netlist and seed), eight runs sharing the cores, CPU seconds
+by `/usr/bin/time`:
+
+| Variant | CPU s | glitches |
+|---|---|---|
+| reltol 1e-3, 20 ns ceiling (ac2c729) | 110 | 4 |
+| reltol 1e-3, 5 ns ceiling | 136 | 0 |
+| reltol 1e-3, breakpoints also 4, 2, 1 and 0.5 ns before both clock edges | 138 | 0 |
+| reltol 1e-3, gear | 159 | 3 |
+| reltol 5e-4 | 153 | 2 |
+| reltol 1e-3, bypass 0 | 143 | 1 |
+| reltol 1e-3, bypass 0, 5 ns ceiling | 164 | 0 |
+| reltol 3e-4, 20 ns ceiling (f78dfff) | 161 | 0 |
+
+Neither gear integration nor leaving out device bypass removes the glitch; a
+shorter step before the edge does. Run over the whole sine deck at ff_cold,
+the variant with breakpoints before the edges still took 4 glitches and 4
+wrong decisions, while the 5 ns ceiling took none (tone -3.24 dBFS, swings
+34.66 / 66.76 %, largest step at a comparator edge 0.112 ns).
+
+The whole decks of the glitch-prone runs of that CI run, run again from their
+folders with eight runs sharing the cores (CPU seconds; the count is the
+frame's, the other figures the post script's):
+
+| Run | Setting | CPU s | glitches | wrong_decisions | ones_density or count | swing low / high % | largest step at the comparator edge |
+|---|---|---|---|---|---|---|---|
+| dc ff_cold | reltol 1e-3, 5 ns ceiling, 0.5 ns breakpoints after the rising edge | 321 | DOUT between levels at a falling edge | | | | 0.114 ns |
+| dc tt sample 3 | same | 280 | 0 | 0 | 0.6211 | 38.30 / 62.64 | 0.500 ns (10 edges above 0.4 ns) |
+| sine ff_cold | same | 459 | 0 | 0 | tone -3.24 dBFS | 34.66 / 66.76 | 0.112 ns |
+| dc ff_cold | reltol 1e-3, 5 ns ceiling, 0.25 ns breakpoints through both edges | 355 | 0 | 0 | 0.6211 | 35.82 / 65.60 | 0.102 ns |
+| dc tt sample 3 | same | 321 | 0 | 0 | 0.6211 | 37.16 / 63.70 | 0.250 ns |
+| selftest tt sample 3 | same | 416 | 0 | 0 | count 160 | | 0.250 ns |
+| sine ff_cold | same | 572 | 0 | 0 | tone -3.45 dBFS | 35.11 / 66.87 | 0.102 ns |
+| dc ff_cold | reltol 3e-4, 20 ns ceiling, 0.5 ns breakpoints (f78dfff) | 455 | 2 | 0 | 0.6250 | 36.27 / 65.18 | 0.080 ns |
+| dc tt sample 3 | same | 412 | 0 | 0 | 0.6211 | 38.81 / 62.05 | 0.110 ns |
+| selftest tt sample 3 | same | 475 | 0 | 0 | count 159 | | 0.109 ns |
+
+With the 5 ns ceiling alone, DOUT at ff_cold fell with CLK in one 0.32 ns step
+across a falling edge (56.45 us), so the post script stopped on a bit between
+levels. The setting of f78dfff glitched too (two at ff_cold, where it read
+the density 0.6250 that its CI run printed), so the glitch-free runs of that
+CI run are not known either way. The loop decks now take the second setting:
+reltol 1e-3, `.option bypass=1`, a 5 ns ceiling and breakpoints every 0.25 ns
+for 3 ns from the rising edge and for 2 ns from the falling one, at about
+three quarters of the CPU of the f78dfff setting in the runs above.

@@ -158,3 +158,46 @@ benches took 24.7 to 26.3 minutes of CPU each, about half of it the dc deck
 on transistors. The faults check ran the model bench twice on the adder fault (62.47 dB at
 ss_cold, 62.50 dB at ss_hot, so `sndr` caught it) after every other run had
 ended, which alone added about 25 minutes.
+
+## 2026-12-21, CI run of commit ac2c729
+
+`.ci/run` in a clean clone of ac2c729 with an empty HOME and `../shared`
+beside it, on the 8-core `chip` machine, timed by `/usr/bin/time -v`: 36.2
+minutes wall, 239 minutes of CPU, exit 0. A DRC run and two short noise runs
+of another copy shared the machine for about ten of those minutes.
+`signoff/oromixedloop.toml` ended SIGNOFF PASS (spec 39 of 39 rows in 1,843 s,
+faults 3 of 3 in 260 s); `signoff/core.toml`, run beside it, ended SIGNOFF
+OPEN on its three rows that signoff holds open while their benches hold
+undrawn blocks (spec 5 of 8 in 1,020 s, DRC 392 s, LVS 62 s, extraction 59 s,
+layout fault 41 s). Against the run of f78dfff (112.8 minutes, 669 minutes of
+CPU) the loop decks ran at reltol 1e-3 in place of 3e-4, and the model bench
+ran its dc deck beside its block decks, which cut the faults check from 1,551
+to 260 s.
+
+| Row | Worst | Where |
+|---|---|---|
+| sndr (model) | 86.19 dB (86.19 to 86.29) | ss_hot |
+| model_agreement | 0.0039 (0 at tt, ss_cold and ff_cold) | ss_hot |
+| ones_density, mismatch, input common mode | 0.6211 in every run | |
+| tone | -3.34 dBFS | tt |
+| swing_low / swing_high | 35.67 % / 65.96 % | ff_cold |
+| analog_power | 1.782 mW | tt |
+| selftest_count, pass | 158 to 160, 1 | ss_cold, ss_hot |
+| selftest_mismatch | 155 to 159 | tt sample 3 |
+| selftest_count_input_cm | 158 to 160 | tt vicm 0.57, 0.63 |
+| decisions_* | 0 in every run | |
+| ota1_pm (schematic / extracted) | 72.8 / 61.5 deg | ff_cold |
+| noise (schematic / extracted) | 6.065 / 6.059 uV | ss_hot |
+| ones_density, decisions_dc (extracted, held open) | 0.6211, 0 | tt |
+| settle | 50.7 ns | ss_hot |
+| ota2_cm | 10.4 mV | ss_cold |
+| vref_startup | 6.46 us | ss_cold |
+| vcm_load / vcm_buffer_pm | 3.38 mV / 70.8 deg | ss_hot / ss_cold |
+| timing margins | decision 1.12, DOUT 0.44, non-overlap 0.74, bottom plate 0.45 ns | ff_cold |
+| logic_bench, logic_reset, flow | 0, 0, 0 violations (setup 347.5 ns, hold 0.203 ns) | |
+
+The dc runs took 671 to 742 s each in the first wave, when the four dc
+runs, the four model benches with two ngspice processes each and the core
+configuration's runs shared the eight cores. The self-test count of mismatch
+sample 3 read 155, where the run of f78dfff at reltol 3e-4 read 158 or 159 in
+every sample.
