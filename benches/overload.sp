@@ -9,8 +9,9 @@ vsp sp 0 pwl(0 {vicm+0.125} 50u {vicm+0.125} 50.01u {vicm+0.6} 75u {vicm+0.6} 75
 vsn sn 0 pwl(0 {vicm-0.125} 50u {vicm-0.125} 50.01u {vicm-0.6} 75u {vicm-0.6} 75.01u {vicm-0.125})
 vtest test_mode 0 0
 
-* the loop benches' settings: reltol 1e-3, the clock source's breakpoints and a 5 ns ceiling
-.option klu reltol=1e-3 bypass=1
+* the loop benches' settings: reltol 3e-4 with trtol 23, the clock source's breakpoints and a
+* 5 ns ceiling
+.option klu reltol=3e-4 trtol=23 bypass=1
 
 .control
 save v(clk) v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.clkc) v(xdut.qp) v(xdut.qn)

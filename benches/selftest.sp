@@ -30,11 +30,13 @@ xbufdone doneraw 0 0 vddd vddd test_done sky130_fd_sc_hd__buf_2
 csdo test_sdo 0 5p
 cdone test_done 0 5p
 
-* reltol 1e-3 with the clock source's breakpoints and a 5 ns step ceiling. The breakpoints cap
-* the steps through the comparator's edge, so the comparator and the retiming tap resolve in
-* separate steps; the ceiling keeps the step into each clock edge short, because after a 17 ns
-* step the retiming flop's output flipped in the first step of the edge (runs/decisions.md)
-.option klu reltol=1e-3 bypass=1
+* reltol 3e-4 with trtol 23: the Newton iterations resolve node voltages to 3e-4 (0.3 mV at the
+* comparator's 0.9 V inputs), where reltol 1e-3 let a decision go against 1.2 mV, while the
+* truncation-error test stays as loose as reltol 1e-3's. The clock source's breakpoints cap the
+* steps through the comparator's edge, and the 5 ns ceiling keeps the step into each clock edge
+* short, because after a 17 ns step the retiming flop's output flipped in the first step of the
+* edge (runs/decisions.md)
+.option klu reltol=3e-4 trtol=23 bypass=1
 
 .control
 save v(clk) v(test_sdo) v(test_done) v(test_mode) v(xdut.y1p) v(xdut.y1n) v(dout) v(xdut.clkc) v(xdut.qp) v(xdut.qn) v(xdut.xdac.vbp_filtered) v(xdut.xdac.vbn_filtered) v(xdut.xdac.vbnc_filtered)

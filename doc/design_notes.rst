@@ -253,7 +253,15 @@ script reads DOUT at the falling edges and did not see it. 22 of the 28 loop
 runs of that CI run held such glitches. Gear integration, reltol 5e-4 and
 leaving out device bypass each still glitched; a 5 ns step ceiling removed
 them at the rising edges, but at ff_cold one still came in a 0.32 ns step
-across a falling edge. The loop decks now run at reltol 1e-3 with a 5 ns
-ceiling and clock-source breakpoints every 0.25 ns through both edges, and
-every loop run prints ``dout_glitches``, which rows hold at 0
+across a falling edge. A 5 ns ceiling with clock-source breakpoints every
+0.25 ns through both edges removed them in every loop run of the next CI run
+(3af9507), and every loop run prints ``dout_glitches``, which rows hold at 0
+(``runs/decisions.md``).
+
+**A decision against 1.2 mV at reltol 1e-3.** That CI run took one decision
+against the adder's difference by 1.2 mV (tt, vicm 0.63). Newton iterations at
+reltol 1e-3 stop when a node moves less than 0.9 mV at the comparator's
+inputs, the size of the error. The loop decks now run at reltol 3e-4 with
+trtol 23: the Newton iterations resolve 0.3 mV, and the truncation-error
+test, which sets the steps, stays as loose as at reltol 1e-3
 (``runs/decisions.md``).

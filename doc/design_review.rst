@@ -155,9 +155,9 @@ schematic. The cases below are numbered as that review numbered its findings.
      - high
      - reltol 3e-4 with ``.option bypass=1`` and a 20 ns ceiling, chosen
        against reltol 1e-4 references; since the clock source's breakpoints
-       cap the steps at the comparator's edge, reltol 1e-3 with a 5 ns
-       ceiling and breakpoints every 0.25 ns through both clock edges, which
-       also keep the retiming flop from flipping inside a step
+       cap the steps at the comparator's edge, reltol 3e-4 with trtol 23, a
+       5 ns ceiling and breakpoints every 0.25 ns through both clock edges,
+       which also keep the retiming flop from flipping inside a step
        (``runs/decisions.md``). Every loop run
        prints ``wrong_decisions`` against an adder difference of more than
        1 mV at the comparator's edge.

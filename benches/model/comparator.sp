@@ -32,8 +32,8 @@ cw_decision decision 0 15f
 cw_decisionb decisionb 0 15f
 
 * gear, reltol 1e-4 and a 1 ns ceiling resolve the StrongARM's regeneration on this short run;
-* the loop benches use trapezoidal integration at reltol 1e-3 with breakpoints at the clock edge
-* and a 5 ns ceiling
+* the loop benches use trapezoidal integration at reltol 3e-4 with trtol 23, breakpoints at the
+* clock edges and a 5 ns ceiling
 .option method=gear reltol=1e-4
 
 .control

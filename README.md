@@ -175,9 +175,9 @@ supply ramp and release rst_n at 8 us through a buffer.
 
 | Bench | Deck | Figures |
 |---|---|---|
-| sine | whole loop, -3 dBFS 3.35 kHz starting at 44 degrees so that both peaks are counted, 514 clocks, tone fitted over 448 | tone_dbfs, ones_density, swing_low_pct, swing_high_pct, analog_power_mw, wrong_decisions, drift of the DAC's filtered bias lines |
-| dc | whole loop, +0.25 of full scale, 64 clocks then 256 counted | ones_density, y1_mean_mv, wrong_decisions, line drift |
-| selftest | whole loop in test mode for 370 clocks with -0.25 of full scale on the pins, the logic in d_cosim from a seeded random state, TEST_EN after 50.37 clocks | count, pass (decoded from TEST_SDO and TEST_DONE), y1_mean_mv, wrong_decisions, line drift |
+| sine | whole loop, -3 dBFS 3.35 kHz starting at 44 degrees so that both peaks are counted, 514 clocks, tone fitted over 448 | tone_dbfs, ones_density, swing_low_pct, swing_high_pct, analog_power_mw, wrong_decisions, dout_glitches, drift of the DAC's filtered bias lines |
+| dc | whole loop, +0.25 of full scale, 64 clocks then 256 counted | ones_density, y1_mean_mv, wrong_decisions, dout_glitches, line drift |
+| selftest | whole loop in test mode for 370 clocks with -0.25 of full scale on the pins, the logic in d_cosim from a seeded random state, TEST_EN after 50.37 clocks | count, pass (decoded from TEST_SDO and TEST_DONE), y1_mean_mv, wrong_decisions, dout_glitches, line drift |
 | ota1 | integrator1 with its DAC dumped, loaded by the adder and integrator2 held in phase 1, Tian probe at fbp/fbn, 10 mV step on vmid | pm_deg, cm_overshoot_pct, gbw_mhz, dc_gain_db |
 | settle | integrator2 with clockgen, adder and comparator, one 0.4 V output step | settle_ns, overshoot_pct, cm_error_mv |
 | noise | integrator1 `.noise` with the DAC dumped and integrator2 as load, plus the DAC and reference current noise into nodes held at 0.6 V, integrated over exactly 20 Hz to 10 kHz | noise_uv and each source's share, the DAC's Vds and filter offsets |
@@ -188,11 +188,14 @@ supply ramp and release rst_n at 8 us through a buffer.
 | flow | command: `flow/run.sh`, the self-test logic through OpenROAD-flow-scripts on sky130hd, routed, then slack at ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate | violations, setup_slack_ns, hold_slack_ns |
 
 `wrong_decisions` counts decisions that go against an adder difference of
-more than 1 mV at the comparator's clock edge. The loop decks run at reltol
-1e-3 with `.option bypass=1` and a 20 ns step ceiling, and their clock source
-has a breakpoint every 0.5 ns for 3 ns after each rising edge, so that no
-time step spans the comparator's regeneration; without the breakpoints they
-needed reltol 3e-4, at 1.7 times the time points (`runs/decisions.md`).
+more than 1 mV at the comparator's clock edge, and `dout_glitches` counts
+changes of DOUT outside 0.5 to 12 ns after a rising CLK, where the retiming
+flop's state flipped inside one step. The loop decks run at reltol 3e-4 with
+trtol 23 (Newton iterations to 0.3 mV at the comparator's inputs, steps as
+at reltol 1e-3), `.option bypass=1` and a 5 ns step ceiling, and their clock
+source has a breakpoint every 0.25 ns for 3 ns from each rising edge and for
+2 ns from each falling one, so that no time step spans the comparator's
+regeneration or flips the flop (`runs/decisions.md`).
 
 The noise figure is an estimate from `.noise`, because ngspice has no periodic
 noise analysis. The binding figure counts the DAC and reference current noise

@@ -140,6 +140,19 @@ buffer. At the sign-off corners the noise bench read 6.06 uV at ss_hot (6.065 be
 ss_cold, 4.90 at ff_cold and 5.42 at tt on the schematics, and 6.055 uV at ss_hot with both
 cells extracted.
 
+## vcm_load at ff_hot_low, attempt 1
+
+`runs/vcm_load_attempt1.patch` doubles the vcm buffer's error-amplifier tail (XMBT W=12 to
+24) and rescales its mirror loads for the new currents (XMB3 W=4.55 to 9.1, XMB4 W=8 to 12),
+so that the pair's gm takes the 0.16 uA that XMBP's triode shift puts on gn with a smaller
+input difference. Run with `signoff sim runs/crossings.toml vref --corner ff_hot_low
+--samples 0` in a patched copy of commit 3af9507's tree, beside a CI run: vcm_load 5.71 mV
+(7.57 before, limit 5), vcm_buffer_pm 67.0 deg (71.4 before), and vcm at idle 0.5920 V against
+0.6035 V before, a new offset of -8 mV from the untrimmed load ratio. The gm rose by less than
+the current, since the pair moves out of weak inversion, and the miss remains; the patch was not
+taken. The cure that the first reading points to, a pull-up that stays saturated with gp near
+the supply (its own low-overdrive bias, or a class AB bias that places gp lower), was not tried.
+
 ## Near the limit and without a row
 
 - ota2_cm reads 19.86 mV at ff_hot_low against at most 20 mV, about twice its worst sign-off

@@ -189,12 +189,42 @@ frame's, the other figures the post script's):
 | dc ff_cold | reltol 3e-4, 20 ns ceiling, 0.5 ns breakpoints (f78dfff) | 455 | 2 | 0 | 0.6250 | 36.27 / 65.18 | 0.080 ns |
 | dc tt sample 3 | same | 412 | 0 | 0 | 0.6211 | 38.81 / 62.05 | 0.110 ns |
 | selftest tt sample 3 | same | 475 | 0 | 0 | count 159 | | 0.109 ns |
+| sine ff_cold | same | 726 | 0 | 0 | tone -3.16 dBFS | 35.32 / 66.23 | 0.080 ns |
 
 With the 5 ns ceiling alone, DOUT at ff_cold fell with CLK in one 0.32 ns step
 across a falling edge (56.45 us), so the post script stopped on a bit between
-levels. The setting of f78dfff glitched too (two at ff_cold, where it read
-the density 0.6250 that its CI run printed), so the glitch-free runs of that
-CI run are not known either way. The loop decks now take the second setting:
+levels. The setting of f78dfff glitched too (two in the dc run at ff_cold,
+where it read the density 0.6250 that its CI run printed; its sine run at
+ff_cold held none and read that CI run's swings, 35.32 / 66.23 %), so which
+runs of that CI run held glitches is not known. The loop decks now take the second setting:
 reltol 1e-3, `.option bypass=1`, a 5 ns ceiling and breakpoints every 0.25 ns
 for 3 ns from the rising edge and for 2 ns from the falling one, at about
-three quarters of the CPU of the f78dfff setting in the runs above.
+four fifths of the CPU of the f78dfff setting in the runs above.
+
+## A decision against 1.2 mV at reltol 1e-3
+
+The CI run of 3af9507 (reltol 1e-3, 5 ns ceiling, 0.25 ns breakpoints) took
+no DOUT glitch in any of its 28 loop runs and read self-test counts of 158 to
+160 in every run, mismatch sample 3 included (160). It failed one row:
+`decisions_dc_input_cm` read 1 at tt vicm 0.63. At clock 154 the adder's
+difference at the comparator's edge was -0.10 mV and the decision was 1,
+while the run's other decisions put the threshold between +0.53 mV (decided
+0) and +1.67 mV (decided 1); the fitted offset was 1.1 mV, so the decision
+went against 1.2 mV, beyond the count's 1 mV margin. No step through that
+edge exceeded 0.25 ns. Newton iterations at reltol 1e-3 stop when a node
+moves less than 1e-3 of its voltage, 0.9 mV at the comparator's inputs,
+which is the size of this error.
+
+The same run folder, run again in full with only the `.option` line changed
+(six to seven runs sharing the cores):
+
+| Setting | CPU s | wrong_decisions | threshold from the decisions nearest it |
+|---|---|---|---|
+| reltol 1e-3 (3af9507) | | 1 | -0.10 decided 1, +0.11 and +0.53 decided 0 |
+| reltol 3e-4, trtol 23 | 374 | 0 | between +0.50 (0) and +1.49 mV (1) |
+| reltol 5e-4 | 503 | 0 | between -0.26 (0) and 0.00 mV (1) |
+
+With trtol 23 the truncation-error test at reltol 3e-4 is as loose as the
+default trtol of 7 at reltol 1e-3, so the steps stay about those of the
+3af9507 setting while the Newton iterations resolve 0.3 mV; reltol 5e-4
+tightens both and costs more.
