@@ -238,7 +238,9 @@ of them in the 5 ns after the two clock edges, where the delay line, the phase
 chains, the flop and the comparator switch in turn. Once the breakpoints cap
 the steps at the comparator's edge, reltol 1e-3 took 162 points a clock with
 no wrong decision, and the model bench's dc run now runs beside its block
-decks; CI then took 36.2 minutes (commit ac2c729, ``runs/signoff.md``).
+decks; CI then took 36.2 minutes (commit ac2c729, ``runs/signoff.md``). The
+two findings below took that setting back to about the old cost per run; CI
+took 55.3 minutes in the run of e35c33b.
 
 **DOUT glitches at reltol 1e-3.** That run's self-test count of mismatch
 sample 3 read 155 against 159 at reltol 3e-4, though the bit stream read at

@@ -243,9 +243,9 @@ schematic. The cases below are numbered as that review numbered its findings.
      - A clock cost 1.6 s of CPU, mostly set by the clock block.
      - medium
      - The simulator settings were chosen for correct decisions at about the
-       old cost. The clock block was not trimmed; the loop decks' tolerance
-       and the model bench's dc run beside its block decks brought CI under
-       its hour (``runs/signoff.md``).
+       old cost. The clock block was not trimmed. With the model bench's dc
+       deck beside its block decks, CI took 55.3 minutes in the run of
+       e35c33b (``runs/signoff.md``).
      - CI time in the README.
    * - L12
      - ``.ci/run`` installed into the first python3 on PATH.

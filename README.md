@@ -28,12 +28,13 @@ and 3, cut down to second order and one bit.
 
 ## Results
 
-Figures from `.ci/run` in a clean clone of commit f78dfff (recorded in
+Figures from `.ci/run` in a clean clone of commit e35c33b (recorded in
 `runs/signoff.md`; its reports are `build/signoff/core/spec/table.md` and
 `build/signoff/oromixedloop/spec/table.md`, and `doc/datasheet.rst` is made
 from them). `signoff/oromixedloop.toml` ended SIGNOFF PASS. `signoff/core.toml`
-ended SIGNOFF OPEN, only because signoff holds its noise row open while the
-noise bench also holds undrawn blocks. Rows marked extracted come from
+ended SIGNOFF OPEN, only because signoff holds four of its rows open (noise,
+and the extracted dc run's density, decisions and glitches) while their
+benches also hold undrawn blocks. Rows marked extracted come from
 `signoff/core.toml`, which simulates integrator1 and dac_rtz from their
 extracted layouts (capacitance only); model rows come from the behavioural
 model with block parameters simulated on the schematics at that corner; every
@@ -41,28 +42,31 @@ other figure comes from transistor-level schematics with estimated wire loads.
 
 | Row | Limit | Worst | Where | From |
 |---|---|---|---|---|
-| SNDR, -3 dBFS, worse of 3.35 kHz and 1.0 kHz | 80 dB or more (86 stretch) | 86.19 dB | ss_hot (86.29 at ss_cold) | model |
-| Model against transistors, dc ones density | 0.01 or less | 0 | every corner | model and schematic |
-| Input-referred noise, 20 Hz to 10 kHz | 8 uV or less (5 stretch) | 6.06 uV | ss_hot | integrator1 and dac_rtz extracted, `.noise` estimate (open in signoff only because the bench holds undrawn blocks) |
+| SNDR, -3 dBFS, worse of 3.35 kHz and 1.0 kHz | 80 dB or more (86 stretch) | 86.16 dB | ss_hot (86.34 at ss_cold) | model |
+| Model against transistors, dc ones density | 0.01 or less | 0.0039 (one decision in 256) | ss_hot (0 at the other corners) | model and schematic |
+| Input-referred noise, 20 Hz to 10 kHz | 8 uV or less (5 stretch) | 6.06 uV | ss_hot | integrator1 and dac_rtz extracted (6.055 uV), `.noise` estimate (open in signoff only because the bench holds undrawn blocks) |
 | OTA1 phase margin in the integrator | 55 deg or more | 61.5 deg | ff_cold | extracted (72.8 deg on the schematic) |
 | Second integrator settling to 0.1 % of 0.4 V | 150 ns or less | 50.7 ns | ss_hot | schematic |
-| Ones density, +0.25 of full scale, 256 clocks | 0.595 to 0.655 | 0.6211 to 0.6250 | tt, ff_cold | schematic, every corner, four mismatch samples and both input common modes |
-| Self-test count and pass bit | 152 to 168, 1 | 158 to 160, 1 | ss_hot, tt vicm 0.57 | schematic, every corner, four mismatch samples and both input common modes |
+| Ones density, +0.25 of full scale, 256 clocks | 0.595 to 0.655 | 0.6211 to 0.6250 | tt, ff_cold and tt sample 3 | schematic, every corner, four mismatch samples and both input common modes; 0.6211 at tt extracted |
+| Self-test count and pass bit | 152 to 168, 1 | 158 to 160, 1 | 158 at ss_hot, tt sample 4 and tt vicm 0.63 | schematic, every corner, four mismatch samples and both input common modes |
 | Analog power | 2.0 mW or less | 1.78 mW | tt | schematic |
-| Tone of a -3 dBFS 3.35 kHz input | -4.0 to -2.6 dBFS | -3.27 dBFS | tt | schematic |
-| Lowest and highest integrator output, -3 dBFS sine | 20 % or more, 80 % or less | 35.3 % and 66.2 % | ff_cold | schematic, every corner |
-| Decisions against the adder beyond the comparator's offset | 0 | 0 | every run | schematic |
+| Tone of a -3 dBFS 3.35 kHz input | -4.0 to -2.6 dBFS | -3.26 dBFS | tt | schematic |
+| Lowest and highest integrator output, -3 dBFS sine | 20 % or more, 80 % or less | 34.2 % and 67.1 % | ff_cold | schematic, every corner |
+| Decisions against the adder beyond the comparator's offset | 0 | 0 | every loop run | schematic; extracted at tt |
+| DOUT changes away from the retiming edge | 0 | 0 | every loop run | schematic; extracted at tt |
 | Self-test logic bench, reset test | 0 failures, 0 unknown outputs | 0, 0 | | Verilator, Icarus |
 | Self-test logic through OpenROAD | 0 violations, no negative slack | 0, setup 347.5 ns, hold 0.203 ns | fast corner | sky130hd flow, 5 % derate |
 | integrator1 and dac_rtz area | reported | 215,162 and 251,280 um2 | | drawn |
 
 The reference, vcm buffer, OTA2 and timing rows are met too; the datasheet
 lists every row with its least, typical and greatest figure. The items still
-open are on `signoff/pending`: the noise row's signoff status above, three
-findings at the crossing corner ff, 1.7 V, 85 C with low passives (noise
-14.96 uV, vcm shift 7.57 mV, OTA1 gain 48.5 dB, `runs/crossings.md`), the
-loop on the extracted cells, the clock block's simulation cost, and the
-multibit DAC that the specification leaves for later.
+open are on `signoff/pending`: the four rows that signoff holds open, two
+findings at the crossing corner ff, 1.7 V, 85 C with low passives (vcm shift
+7.57 mV against 5, OTA1 gain 48.5 dB, `runs/crossings.md`), the loop on the
+extracted cells beyond one dc run at tt, and the multibit DAC that the
+specification leaves for later. The noise at that crossing, 14.96 uV with
+lvt pseudo-resistors in the DAC's bias filters, reads 6.03 uV with the
+regular-VT ones now drawn.
 
 ## Getting started
 
@@ -73,12 +77,14 @@ python -m oromixedloop.model --corner ss   # SNDR of the model at ss_cold and ss
 make test         # unit tests, layouts, signoff run on signoff/core.toml and signoff/oromixedloop.toml, pending list
 ```
 
-`make typ` takes about 25 minutes of one core. The model command runs its
-block decks on the schematics at each corner (about 7 minutes of one core a
-corner), then the dc deck again on transistors (about 12 minutes), then the
-model; `--skip-transistor-dc` leaves out the dc deck and with it the
-density comparison, which the `model` bench always makes. `make test` takes
-the CI time given under Verification.
+`make typ` takes about 11 minutes of one core (the sine run at tt took 644 s
+of CPU with eight runs sharing the cores). The model command runs its block
+decks on the schematics at each corner one after another (about 5.5 minutes
+of one core a corner) beside the dc deck again on transistors (about 8
+minutes), then the model, about 13 minutes in all on two cores;
+`--skip-transistor-dc` leaves out the dc deck and with it the density
+comparison, which the `model` bench always makes. `make test` takes the CI
+time given under Verification.
 
 The project needs these tools, as installed on the `chip` machine image:
 ngspice 45 with XSPICE and `vlnggen`, Verilator 5, Icarus Verilog, Yosys and
@@ -113,7 +119,7 @@ that run.
 |---|---|---|
 | `integrator1` | `blocks/integrator1.spice` | Rs (two 8 kOhm res_high_po units a leg), Rref units, Ci = 101.8 pF as 56 MIM units of 30 um, `ota_miller`, 30 Ohm test ties to vcm; drawn (`layout/integrator1.tcl`) |
 | `ota_miller` | `blocks/ota_miller.spice` | two-stage Miller OTA, lvt PMOS pair at 0.6 V, resistive CMFB |
-| `dac_rtz` | `blocks/dac_rtz.spice` | 8 + 8 degenerated units of Idac/8 = 7.8 uA, one cascode and one switch set a side, test unit, pseudo-resistor filters on the unit bias lines bypassed while rst_n is low; drawn (`layout/dac_rtz.tcl`) |
+| `dac_rtz` | `blocks/dac_rtz.spice` | 8 + 8 degenerated units of Idac/8 = 7.8 uA, one cascode and one switch set a side, test unit, regular-VT pseudo-resistor filters on the unit bias lines bypassed while rst_n is low; drawn (`layout/dac_rtz.tcl`) |
 | `integrator2` | `blocks/integrator2.spice` | Cs = 0.4 pF, Ci2 = 4 Cs, bottom-plate sampling, SC CMFB, `ota_folded` |
 | `ota_folded` | `blocks/ota_folded.spice` | folded-cascode OTA, lvt PMOS pair at 0.6 V |
 | `adder` | `blocks/adder.spice` | R1 = 1 MOhm, R2 = 600 kOhm, res_high_po |
@@ -151,7 +157,7 @@ virtual grounds.
 Both plots are made by `python -m oromixedloop.plots`: the first from the
 ideal loop at the chosen coefficients (2^17 clocks a point, y1 with the
 DAC-edge spike), the second from the 512-clock sine run at tt of the CI run of
-commit f78dfff (`runs/signoff.md`). The layout pictures come from
+commit e35c33b (`runs/signoff.md`). The layout pictures come from
 `layout/render.py`.
 
 The coefficients come from `python -m oromixedloop.loop`, which simulates the
@@ -165,10 +171,11 @@ self-test; `doc/design_review.rst` holds the review of the plan and
 `signoff/oromixedloop.toml` runs every bench on the transistor-level
 schematics, with the kit's devices, junction areas and estimated wire loads.
 `signoff/core.toml` runs the OTA1 phase margin (its own bench of integrator1
-alone) and the noise bench on the extracted layouts of integrator1 and
-dac_rtz. The loop benches were not run on the extracted cells, because they
-cost about 1.7 times the CPU there and the whole run would pass CI's time;
-`signoff/pending` says so.
+alone), the noise bench and one dc run at tt on the extracted layouts of
+integrator1 and dac_rtz. The other loop runs were not made on the extracted
+cells, because an extracted loop run takes more than twice the time of a
+schematic one and the whole set would pass CI's hour; `signoff/pending` says
+so.
 The benches feed the inputs through 500 Ohm a leg and the clock through 50 Ohm
 with 1 ns edges into a clock buffer on vddd. The loop benches start from a
 supply ramp and release rst_n at 8 us through a buffer.
@@ -219,7 +226,7 @@ come out equal, and the DAC's edge charge is not modelled. The decimator is a
 third-order CIC by 32, a 21-tap compensation FIR and half-bands of 27 and 119 taps, flat
 within 0.005 dB to 9 kHz, with 53.8 dB of alias rejection, which the CIC's
 image around 80 kHz sets (both printed by the model bench in the CI run of
-f78dfff). The model's resonator evaluation (5 MOhm from y2 to
+e35c33b). The model's resonator evaluation (5 MOhm from y2 to
 the first virtual ground, not built) is printed beside the stretch row.
 
 ### Planted faults
@@ -228,25 +235,31 @@ the first virtual ground, not built) is printed beside the stretch row.
 |---|---|---|
 | `tests/faults/miller_quarter.patch` | OTA1's Miller capacitors entered and drawn at a quarter of their area | `ota1_pm` (with the layout rebuilt) |
 | `tests/faults/rs_legs_crossed.patch` | the second Rs units wired to the wrong virtual grounds in the layout | LVS in `signoff/core.toml` |
-| `tests/faults/adder_r2_three_units.patch` | the adder's R2 built of three units a leg, not six | `sndr` in the model (62.47 dB at ss_cold, 62.50 dB at ss_hot, faults check of the CI run of f78dfff) |
+| `tests/faults/adder_r2_three_units.patch` | the adder's R2 built of three units a leg, not six | `sndr` in the model (62.40 dB at ss_cold, 63.06 dB at ss_hot, faults check of the CI run of e35c33b) |
 | `tests/faults/pass_high_exclusive.patch` | the window's upper edge compared with `<` | `logic_bench` |
 | `tests/faults/tie_enable_inverted.patch` | the input ties enabled through an inverter | `selftest_count`, release bar only (count 130 at tt, `runs/faults.md`) |
 
 ### Simulation cost
 
-The CI run of commit f78dfff took 112.8 minutes on the 8-core machine (669
-minutes of CPU), against the 60 minutes that CI aims at. The loop decks hold
-10,264 whole-loop clocks: sine 514 clocks at four corners, dc 322 and selftest
-370 at four corners, four mismatch samples and two input common modes each,
-and the model bench's own dc run at four corners. With eight runs sharing the
-cores a dc run takes about 20 minutes (3.7 s a clock; a 16 us part of the deck
-at ff_cold took 2.2 s a clock with about four runs sharing them), and the
-faults check adds about 25 minutes at the end,
-because the planted adder fault runs the model bench at ss_cold and ss_hot,
-each with its dc deck on transistors. In one clock of the dc deck 222 of the
-272 accepted time points fall within 5 ns of the two clock edges, where the
-delay line and the phase generators switch in a chain; trimming the clock
-block is the way to cut that, and it is still open (`signoff/pending`,
-clock_trim). The core configuration runs beside the modulator's and ends
-first.
+The CI run of commit e35c33b took 55.3 minutes on the 8-core machine (350
+minutes of CPU), within the 60 minutes that CI aims at; the run of f78dfff had
+taken 112.8 minutes (669 minutes of CPU). The loop decks hold 10,264
+whole-loop clocks: sine 514 clocks at four corners, dc 322 and selftest 370 at
+four corners, four mismatch samples and two input common modes each, and the
+model bench's own dc run at four corners, plus one extracted dc run in the
+core configuration. In that run the specification rows took 2,823 s and the
+faults check 430 s, against 5,150 s and 1,551 s in the run of f78dfff. The
+model bench now runs its dc deck beside its block decks (about 13 minutes a
+corner), so the planted adder fault's two model runs no longer add 25 minutes
+at the end. The loop decks' settings cost about what the f78dfff settings
+did per run (`runs/decisions.md`): their truncation-error test is as loose as
+at reltol 1e-3, and the 5 ns ceiling and the breakpoints through both clock
+edges, which keep the retiming flop from flipping, take the time back. What
+else made the specification rows shorter than in the run of f78dfff was not
+traced. In one clock of the dc deck at tt (this run) 164 of the 255 time
+points fall within 5 ns of the two clock edges, where the delay line and the
+phase generators switch in a chain; the clock block was not trimmed for
+simulation time. The core configuration runs
+beside the modulator's and ends first. At 55 minutes the margin to the hour
+is small: a slower machine, or more loop runs, would pass it.
 

@@ -126,7 +126,8 @@ settings without wrong decisions did in the first table. The
 loop decks (dc, sine, selftest and overload, and the model bench's dc run,
 which is the dc deck) were set to reltol 1e-3 with `.option bypass=1`, the
 20 ns ceiling and the breakpoint clock in commit ac2c729. That setting took
-DOUT glitches, which the next section describes; the ceiling is now 5 ns.
+DOUT glitches and, once they were removed, one wrong decision; the next two
+sections describe both and the settings that followed.
 
 ## DOUT glitches at reltol 1e-3, and the 5 ns step ceiling
 
@@ -196,10 +197,11 @@ across a falling edge (56.45 us), so the post script stopped on a bit between
 levels. The setting of f78dfff glitched too (two in the dc run at ff_cold,
 where it read the density 0.6250 that its CI run printed; its sine run at
 ff_cold held none and read that CI run's swings, 35.32 / 66.23 %), so which
-runs of that CI run held glitches is not known. The loop decks now take the second setting:
-reltol 1e-3, `.option bypass=1`, a 5 ns ceiling and breakpoints every 0.25 ns
-for 3 ns from the rising edge and for 2 ns from the falling one, at about
-four fifths of the CPU of the f78dfff setting in the runs above.
+runs of that CI run held glitches is not known. Commit 3af9507 took the
+second setting: reltol 1e-3, `.option bypass=1`, a 5 ns ceiling and
+breakpoints every 0.25 ns for 3 ns from the rising edge and for 2 ns from the
+falling one, at about four fifths of the CPU of the f78dfff setting in the
+runs above. The next section changes its tolerance.
 
 ## A decision against 1.2 mV at reltol 1e-3
 
@@ -225,6 +227,26 @@ The same run folder, run again in full with only the `.option` line changed
 | reltol 5e-4 | 503 | 0 | between -0.26 (0) and 0.00 mV (1) |
 
 With trtol 23 the truncation-error test at reltol 3e-4 is as loose as the
-default trtol of 7 at reltol 1e-3, so the steps stay about those of the
-3af9507 setting while the Newton iterations resolve 0.3 mV; reltol 5e-4
-tightens both and costs more.
+default trtol of 7 at reltol 1e-3, while the Newton iterations resolve
+0.3 mV; reltol 5e-4 tightens both and cost more here.
+
+Eight loop runs of the CI run of 3af9507 (its netlists, with the DAC's
+regular-VT pseudo-resistors, so the mismatch draws differ from those of
+ac2c729), run again in full at reltol 3e-4 with trtol 23, eight sharing the
+cores:
+
+| Run | CPU s | wrong_decisions | glitches | ones_density, count or tone | swing low / high % | largest step at the comparator edge |
+|---|---|---|---|---|---|---|
+| dc ff_cold | 454 | 0 | 0 | 0.6250 | 36.69 / 64.86 | 0.101 ns |
+| dc ss_cold | 431 | 0 | 0 | 0.6211 | 40.16 / 60.94 | 0.128 ns |
+| dc tt sample 3 | 429 | 0 | 0 | 0.6250 | 37.52 / 63.26 | 0.250 ns |
+| dc tt vicm 0.57 | 403 | 0 | 0 | 0.6211 | 39.39 / 62.25 | 0.250 ns |
+| selftest tt sample 3 | 662 | 0 | 0 | count 160 | | 0.110 ns |
+| selftest ff_cold | 751 | 0 | 0 | count 160 | | 0.068 ns |
+| sine tt | 644 | 0 | 0 | tone -3.26 dBFS | 38.02 / 63.39 | 0.250 ns |
+| sine ff_cold | 667 | 0 | 0 | tone -3.15 dBFS | 34.20 / 67.08 | 0.103 ns |
+
+The dc runs took about 1.27 times the CPU of the reltol 1e-3 runs with the
+same ceiling and breakpoints in the table above (321 to 355 s), about what
+the f78dfff setting took; the last three runs overlapped the start of a CI
+run. The loop decks take this setting.

@@ -33,3 +33,11 @@ transfer kicking a clipped output beyond the rail. It is inside the junctions'
 forward voltage, so nothing conducts, but the output stage and the adder see
 it. It does not occur below overload, where every loop run stays within 20 to
 80 % of the supply.
+
+Run again with the decks of commit e35c33b (reltol 3e-4 with trtol 23, a 5 ns
+ceiling and clock breakpoints every 0.25 ns through both edges; folder
+`build/overload` of a copy of the project, niced beside a CI run): densities
+0.625, 1 and 0.625, recovery 20 clocks, y1 1.96 to 101.49 %, y2 -0.95 to
+109.48 % of the supply, and y2p again reached 1.971 V at 80.86 us. No DOUT
+change came more than 300 ns after a rising CLK from 10 us on, the glitch of
+`runs/decisions.md`; the overload post script itself does not count them.

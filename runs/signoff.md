@@ -201,3 +201,60 @@ runs, the four model benches with two ngspice processes each and the core
 configuration's runs shared the eight cores. The self-test count of mismatch
 sample 3 read 155, where the run of f78dfff at reltol 3e-4 read 158 or 159 in
 every sample.
+
+## 2026-12-21, CI run of commit 3af9507
+
+`.ci/run` in a clean clone of 3af9507 as above: 47.3 minutes wall, 300
+minutes of CPU, exit 2. `signoff/oromixedloop.toml` ended SIGNOFF FAIL on one
+row, `decisions_dc_input_cm`, which read 1 at tt vicm 0.63 (spec 45 of 46 rows
+in 2,373 s, faults 3 of 3 in 394 s); the decision went against the adder's
+difference by 1.2 mV, and `runs/decisions.md` gives its cause, the Newton
+tolerance at reltol 1e-3. `signoff/core.toml` ended SIGNOFF OPEN on its four
+held rows (spec 6 of 10 in 1,148 s, DRC 324 s, LVS 64 s, extraction 61 s,
+layout fault 46 s). A niced overload run of another copy shared the machine.
+
+Every other row was met. With the 5 ns ceiling and the 0.25 ns breakpoints,
+`dout_glitches` read 0 in all 28 loop runs, and the self-test count read 158
+to 160 in every run, mismatch samples included (160 in sample 3, 155 in the
+run of ac2c729). SNDR (model) 86.16 dB at ss_hot and 86.34 dB at ss_cold,
+model_agreement 0 at every corner, ones density 0.6211 everywhere but 0.6250
+in mismatch sample 3, tone -3.24 dBFS, swings 35.82 / 65.87 % at ff_cold,
+analog power 1.782 mW, noise 6.06 uV on the schematics and 6.055 uV with
+both cells extracted, and in the core configuration's extracted dc run
+ones density 0.6211 with 0 wrong decisions and 0 glitches.
+
+## 2026-12-21, CI run of commit e35c33b
+
+`.ci/run` in a clean clone of e35c33b as above: 55.3 minutes wall, 350
+minutes of CPU, exit 0. An overload run of another copy, niced, shared the
+machine for the first 47 minutes, and two validation runs of the loop decks its
+first six.
+`signoff/oromixedloop.toml` ended SIGNOFF PASS (spec 46 of 46 rows in 2,823
+s, faults 3 of 3 in 430 s; the adder fault read 62.40 dB at ss_cold and 63.06
+dB at ss_hot); `signoff/core.toml` ended SIGNOFF OPEN on its four held rows
+(spec 6 of 10 in 1,261 s, DRC 355 s, LVS 64 s, extraction 60 s, layout fault
+42 s). The datasheet, `doc/sine_tt.png` and the README's results come from
+this run.
+
+| Row | Worst | Where |
+|---|---|---|
+| sndr (model) | 86.16 dB (86.16 to 86.34) | ss_hot |
+| model_agreement | 0.0039 (0 at tt, ss_cold and ff_cold) | ss_hot |
+| ones_density, mismatch, input common mode | 0.6211 to 0.6250 | 0.6250 at ff_cold and tt sample 3 |
+| tone | -3.26 dBFS | tt |
+| swing_low / swing_high | 34.20 % / 67.08 % | ff_cold |
+| analog_power | 1.782 mW | tt |
+| selftest_count, mismatch, input common mode, pass | 158 to 160, 1 | 158 at ss_hot, tt sample 4 and tt vicm 0.63 |
+| decisions_*, glitches_* | 0 in every run | |
+| ota1_pm (schematic / extracted) | 72.8 / 61.5 deg | ff_cold |
+| noise (schematic / extracted) | 6.06 / 6.055 uV | ss_hot |
+| ones_density, decisions_dc, glitches_dc (extracted, held open) | 0.6211, 0, 0 | tt |
+| settle | 50.7 ns | ss_hot |
+| ota2_cm | 10.4 mV | ss_cold |
+| vref_startup | 6.46 us | ss_cold |
+| vcm_load / vcm_buffer_pm | 3.38 mV / 70.8 deg | ss_hot / ss_cold |
+| timing margins | decision 1.12, DOUT 0.44, non-overlap 0.74, bottom plate 0.45 ns | ff_cold |
+| logic_bench, logic_reset, flow | 0, 0, 0 violations (setup 347.5 ns, hold 0.203 ns) | |
+
+The model benches took 12.1 to 13.1 minutes wall each, 13.0 to 13.6 minutes
+of CPU, their dc decks 443 to 498 s of it.
