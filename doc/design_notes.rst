@@ -247,9 +247,10 @@ sample 3 read 155 against 159 at reltol 3e-4, though the bit stream read at
 the falling edges held 158 to 160 ones in every 256-clock window. At six
 edges DOUT had fallen to 0 in the first short step after a 17 ns step, before
 CLK rose, and come back at the retiming edge: the retiming flop's state had
-flipped inside one accepted step. The kit's cell netlists give the flop's
-inner nodes almost no capacitance, so the truncation-error test has little to
-hold them by. The self-test logic samples DOUT at the rising CLK and took those
+flipped inside one accepted step. The kit's cell netlists carry no junction
+areas, so the flop's inner nodes hold little charge for the truncation-error
+test to watch; that is the likely cause, which no run has shown. The
+self-test logic samples DOUT at the rising CLK and took those
 bits inverted, and the DAC window opens about when DOUT comes back; the post
 script reads DOUT at the falling edges and did not see it. 22 of the 28 loop
 runs of that CI run held such glitches. Gear integration, reltol 5e-4 and
