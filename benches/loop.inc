@@ -1,4 +1,13 @@
-* Supplies, reference, clock, reset, source impedance and DOUT load of the whole-loop benches
+* Supplies, reference, clock, reset, source impedance and DOUT load of the whole-loop benches,
+* and their simulator settings
+
+* reltol 3e-4 with trtol 23: the Newton iterations resolve node voltages to 3e-4 (0.3 mV at the
+* comparator's 0.9 V inputs), where reltol 1e-3 let a decision go against 1.2 mV, while the
+* truncation-error test stays as loose as reltol 1e-3's. The clock source's breakpoints below
+* cap the steps through the comparator's edge, and the 5 ns ceiling of each deck's tran line
+* keeps the step into each clock edge short, because after a 17 ns step the retiming flop's
+* output flipped in the first step of the edge (runs/decisions.md)
+.option klu reltol=3e-4 trtol=23 bypass=1
 
 * supply ramp from zero, so no latch or integrator starts from a solved operating point
 vdda vdda 0 pwl(0 0 2u {vdd})

@@ -9,12 +9,9 @@ vsp sp 0 pwl(0 {vicm+0.125} 50u {vicm+0.125} 50.01u {vicm+0.6} 75u {vicm+0.6} 75
 vsn sn 0 pwl(0 {vicm-0.125} 50u {vicm-0.125} 50.01u {vicm-0.6} 75u {vicm-0.6} 75.01u {vicm-0.125})
 vtest test_mode 0 0
 
-* the loop benches' settings: reltol 3e-4 with trtol 23, the clock source's breakpoints and a
-* 5 ns ceiling
-.option klu reltol=3e-4 trtol=23 bypass=1
-
 .control
 save v(clk) v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.clkc) v(xdut.qp) v(xdut.qn)
+* the 5 ns step ceiling goes with the simulator settings of loop.inc
 tran 0.5n 126u 0 5n
 set wr_singlescale
 set wr_vecnames

@@ -30,19 +30,12 @@ xbufdone doneraw 0 0 vddd vddd test_done sky130_fd_sc_hd__buf_2
 csdo test_sdo 0 5p
 cdone test_done 0 5p
 
-* reltol 3e-4 with trtol 23: the Newton iterations resolve node voltages to 3e-4 (0.3 mV at the
-* comparator's 0.9 V inputs), where reltol 1e-3 let a decision go against 1.2 mV, while the
-* truncation-error test stays as loose as reltol 1e-3's. The clock source's breakpoints cap the
-* steps through the comparator's edge, and the 5 ns ceiling keeps the step into each clock edge
-* short, because after a 17 ns step the retiming flop's output flipped in the first step of the
-* edge (runs/decisions.md)
-.option klu reltol=3e-4 trtol=23 bypass=1
-
 .control
 save v(clk) v(test_sdo) v(test_done) v(test_mode) v(xdut.y1p) v(xdut.y1n) v(dout) v(xdut.clkc) v(xdut.qp) v(xdut.qn) v(xdut.xdac.vbp_filtered) v(xdut.xdac.vbn_filtered) v(xdut.xdac.vbnc_filtered)
 * The bridges of the co-simulated logic would cut trtol to 1 for the whole circuit and
 * take four times the time points; they carry only logic levels, so the default stays.
 set xtrtol=7
+* the 5 ns step ceiling goes with the simulator settings of loop.inc
 tran 0.5n 144.53u 0 5n
 * drift of the DAC's filtered bias lines over the counted clocks, 5 us averages at both ends
 meas tran vbp_start avg v(xdut.xdac.vbp_filtered) from=26u to=31u

@@ -9,16 +9,9 @@ vsp sp 0 sin(0.6 0.353553 3.35k 0 0 44)
 vsn sn 0 sin(0.6 -0.353553 3.35k 0 0 44)
 vtest test_mode 0 0
 
-* reltol 3e-4 with trtol 23: the Newton iterations resolve node voltages to 3e-4 (0.3 mV at the
-* comparator's 0.9 V inputs), where reltol 1e-3 let a decision go against 1.2 mV, while the
-* truncation-error test stays as loose as reltol 1e-3's. The clock source's breakpoints cap the
-* steps through the comparator's edge, and the 5 ns ceiling keeps the step into each clock edge
-* short, because after a 17 ns step the retiming flop's output flipped in the first step of the
-* edge (runs/decisions.md)
-.option klu reltol=3e-4 trtol=23 bypass=1
-
 .control
 save v(clk) v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.clkc) v(xdut.qp) v(xdut.qn) v(vdda) i(vdda) v(xdut.xdac.vbp_filtered) v(xdut.xdac.vbn_filtered) v(xdut.xdac.vbnc_filtered)
+* the 5 ns step ceiling goes with the simulator settings of loop.inc
 tran 0.5n 201u 0 5n
 * drift of the DAC's filtered bias lines over the counted clocks, 5 us averages at both ends
 meas tran vbp_start avg v(xdut.xdac.vbp_filtered) from=26u to=31u
