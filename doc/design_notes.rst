@@ -232,7 +232,7 @@ edge, which caps those steps near 0.25 ns at no measurable cost. The dc deck
 at ff_cold then took no wrong decision, with 0.28 ns the largest step at any
 comparator edge (``runs/decisions.md``).
 
-**CI past its hour.** CI took 112.8 minutes in the run of f78dfff, and the
+**CI far past its aim.** CI took 112.8 minutes in the run of f78dfff, and the
 loop decks took most of it. At reltol 3e-4 a clock took 272 time points, 220
 of them in the 5 ns after the two clock edges, where the delay line, the phase
 chains, the flop and the comparator switch in turn. Once the breakpoints cap
@@ -240,7 +240,8 @@ the steps at the comparator's edge, reltol 1e-3 took 162 points a clock with
 no wrong decision, and the model bench's dc run now runs beside its block
 decks; CI then took 36.2 minutes (commit ac2c729, ``runs/signoff.md``). The
 two findings below took that setting back to about the old cost per run; CI
-took 55.3 minutes in the run of e35c33b.
+took 55.3 minutes in the run of e35c33b, against the 30 minutes that the
+specification aims at, which stays open.
 
 **DOUT glitches at reltol 1e-3.** That run's self-test count of mismatch
 sample 3 read 155 against 159 at reltol 3e-4, though the bit stream read at

@@ -245,7 +245,8 @@ schematic. The cases below are numbered as that review numbered its findings.
      - The simulator settings were chosen for correct decisions at about the
        old cost. The clock block was not trimmed. With the model bench's dc
        deck beside its block decks, CI took 55.3 minutes in the run of
-       e35c33b (``runs/signoff.md``).
+       e35c33b (``runs/signoff.md``), against the specification's aim of
+       30 minutes, which stays on the pending list (ci_time).
      - CI time in the README.
    * - L12
      - ``.ci/run`` installed into the first python3 on PATH.

@@ -174,7 +174,7 @@ schematics, with the kit's devices, junction areas and estimated wire loads.
 alone), the noise bench and one dc run at tt on the extracted layouts of
 integrator1 and dac_rtz. The other loop runs were not made on the extracted
 cells, because an extracted loop run takes more than twice the time of a
-schematic one and the whole set would pass CI's hour; `signoff/pending` says
+schematic one and the whole set would take CI far past its time; `signoff/pending` says
 so.
 The benches feed the inputs through 500 Ohm a leg and the clock through 50 Ohm
 with 1 ns edges into a clock buffer on vddd. The loop benches start from a
@@ -242,7 +242,7 @@ the first virtual ground, not built) is printed beside the stretch row.
 ### Simulation cost
 
 The CI run of commit e35c33b took 55.3 minutes on the 8-core machine (350
-minutes of CPU), within the 60 minutes that CI aims at; the run of f78dfff had
+minutes of CPU), against the 30 minutes that the specification aims CI at (`signoff/pending`, ci_time); the run of f78dfff had
 taken 112.8 minutes (669 minutes of CPU). The loop decks hold 10,264
 whole-loop clocks: sine 514 clocks at four corners, dc 322 and selftest 370 at
 four corners, four mismatch samples and two input common modes each, and the
@@ -260,6 +260,5 @@ traced. In one clock of the dc deck at tt (this run) 164 of the 255 time
 points fall within 5 ns of the two clock edges, where the delay line and the
 phase generators switch in a chain; the clock block was not trimmed for
 simulation time. The core configuration runs
-beside the modulator's and ends first. At 55 minutes the margin to the hour
-is small: a slower machine, or more loop runs, would pass it.
+beside the modulator's and ends first.
 
