@@ -258,3 +258,25 @@ this run.
 
 The model benches took 12.1 to 13.1 minutes wall each, 13.0 to 13.6 minutes
 of CPU, their dc decks 443 to 498 s of it.
+
+## 2026-12-21, CI run of commit 740e437
+
+`.ci/run` in a clean clone of 740e437, which changed only documents,
+generated files and the pending text after e35c33b: 58.2 minutes wall, exit
+0. `signoff/oromixedloop.toml` ended SIGNOFF PASS (spec 46 of 46 in 2,890 s,
+faults 3 of 3 in 524 s); `signoff/core.toml` ended SIGNOFF OPEN on its four
+held rows (spec 6 of 10 in 1,308 s). The 33 post-script logs that had
+finished 46 minutes in were byte for byte those of the run of e35c33b. The
+run was 2.9 minutes longer than that of e35c33b on the same decks; beside it
+ran a 12 us dc run of another copy, two unit-test runs and the datasheet
+generator, so part of the spread may be theirs.
+
+Waveforms read from the run of e35c33b for its new figures: in the core
+configuration's extracted dc run at tt the decisions nearest the threshold
+agree with one threshold within 0.06 mV (the largest contradiction, -0.02 mV
+decided 1 against +0.04 mV decided 0, is inside the 1 mV margin); y1 stays
+within -0.35 to +0.45 V differential from the supply ramp on and reaches its
+steady range (-0.41 to +0.40 V) by 12 us, y2 within -0.13 to +0.16 V, with no
+start-up excursion. The DAC's filtered bias lines, now behind regular-VT
+pseudo-resistors, moved 0.09 to 3.4 mV over the counted clocks of the four
+dc corners, against 0.3 to 4.9 mV with the lvt ones in the run of ac2c729.
