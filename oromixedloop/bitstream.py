@@ -13,13 +13,13 @@ import sys
 
 import numpy as np
 
-from . import FCLK, PERIOD, MeasurementError
+from . import FCLK, FULL_SCALE, PERIOD, MeasurementError
 from .waveform import crossings, post_script, supply_voltage
 
 # Clocks of each loop bench: the first ones hold the supply ramp and start-up
 RUNS = {
     "sine": {"skip": 64, "clocks": 448, "tone_hz": 3.35e3},
-    "dc": {"skip": 64, "clocks": 256},
+    "dc": {"skip": 64, "clocks": 256, "dac_step": True},
     "selftest": {"skip": 64, "clocks": 300, "decisions_only": True},
 }
 OUTPUTS = ("v(xdut.y1p)", "v(xdut.y1n)", "v(xdut.y2p)", "v(xdut.y2n)")
@@ -68,16 +68,42 @@ def wrong_decisions(time, clock, comparator_clock, difference, dout, supply, ski
     qp - qn was above the comparator's threshold, which is fitted to the run.
     """
     bits, _, _ = sample_bits(time, clock, dout, supply / 2, skip, clocks)
-    falling = crossings(time, clock, supply / 2, rising=False)[skip:skip + clocks]
-    starts = crossings(time, comparator_clock, CLOCK_START * supply, rising=True)
-    index = np.searchsorted(starts, falling) - 1
-    if np.any(index < 0) or np.any(falling - starts[np.maximum(index, 0)] > 0.75 * PERIOD):
-        raise MeasurementError("a counted clock has no comparator clock edge in the period before it")
-    levels = np.interp(starts[index], time, difference)
+    edges = comparator_edges(time, clock, comparator_clock, supply, skip, clocks)
+    levels = np.interp(edges, time, difference)
     offset = comparator_offset(levels, bits)
     relative = levels - offset
     wrong = (np.abs(relative) > margin) & ((relative > 0) != (bits == 1))
     return int(np.count_nonzero(wrong)), offset, float(np.min(np.abs(levels)))
+
+
+def comparator_edges(time, clock, comparator_clock, supply, skip, clocks):
+    """The comparator clock's start before each counted falling edge of CLK."""
+    falling = crossings(time, clock, supply / 2, rising=False)[skip:skip + clocks]
+    starts = crossings(time, comparator_clock, CLOCK_START * supply, rising=True)
+    index = np.searchsorted(starts, falling) - 1
+    if falling.size < clocks or np.any(index < 0) or np.any(falling - starts[np.maximum(index, 0)] > 0.75 * PERIOD):
+        raise MeasurementError("a counted clock has no comparator clock edge in the period before it")
+    return starts[index]
+
+
+def dac_step(states, bits):
+    """DAC step of the first integrator, fitted clock by clock, and the fit's rms residual.
+
+    With a constant input the loop's first equation reads y1[n+1] - y1[n] = c - k v[n], with
+    v = +1 for a one, so k is a1 times the full scale. states holds y1 at each decision.
+    """
+    states = np.asarray(states, dtype=float)
+    levels = 2.0 * np.asarray(bits, dtype=float) - 1.0
+    if states.size != levels.size or states.size < 8:
+        raise MeasurementError("too few or unequal states and decisions for the DAC step fit")
+    if np.all(levels == levels[0]):
+        raise MeasurementError("every decision is the same, so the DAC step cannot be told from the input")
+    steps = np.diff(states)
+    basis = np.column_stack([levels[:-1], np.ones(steps.size)])
+    coefficients, *_ = np.linalg.lstsq(basis, steps, rcond=None)
+    residual = steps - basis @ coefficients
+    slope = coefficients[0]
+    return float(-slope), float(np.sqrt(np.mean(residual ** 2)))
 
 
 def dout_glitches(time, clock, dout, threshold, start, stop, window=RETIME_WINDOW):
@@ -153,6 +179,11 @@ def measure(kind, table, supply):
     figures["y1_mean_mv"] = 1e3 * float(np.mean(table[OUTPUTS[0]][window] - table[OUTPUTS[1]][window]))
     if "tone_hz" in run:
         figures["tone_dbfs"] = 20 * math.log10(tone_amplitude(bits, run["tone_hz"]))
+    if run.get("dac_step"):
+        edges = comparator_edges(table["time"], table["v(clk)"], table[COMPARATOR[0]], supply, run["skip"], run["clocks"])
+        y1 = table[OUTPUTS[0]] - table[OUTPUTS[1]]
+        step, residual = dac_step(np.interp(edges, table["time"], y1), bits)
+        figures |= {"a1_dac": step / FULL_SCALE, "a1_dac_residual_mv": 1e3 * residual}
     return figures | decisions(kind, table, supply)
 
 

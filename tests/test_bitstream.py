@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from oromixedloop import FCLK, PERIOD, MeasurementError
-from oromixedloop.bitstream import (RUNS, dout_glitches, main, measure, ones_density, sample_bits, swings_pct, tone_amplitude,
+from oromixedloop.bitstream import (RUNS, dac_step, dout_glitches, main, measure, ones_density, sample_bits, swings_pct, tone_amplitude,
                                    wrong_decisions)
 from oromixedloop.loop import simulate
 
@@ -302,3 +302,48 @@ def test_dc_run_counts_glitches():
     assert np.count_nonzero(span) > 0
     table["v(dout)"][span] = 1.8 - table["v(dout)"][span]
     assert measure("dc", table, 1.8)["dout_glitches"] == 1
+
+
+def ideal_dc_table(clocks=400, a1=0.24):
+    """A loop table of the ideal loop at +0.25 of full scale, y1 held from each falling edge as the comparator sees it."""
+    run = simulate(np.full(clocks, 0.25), a1, 0.25, 0.6, 1.0)
+    bits = (run.bits > 0).astype(int)
+    table = loop_table(list(bits))
+    half = np.floor((table["time"] - PERIOD / 2) / PERIOD).astype(int) + 1
+    y1 = run.y1[np.clip(half, 0, clocks - 1)]
+    table["v(xdut.y1p)"] = 0.9 + y1 / 2
+    table["v(xdut.y1n)"] = 0.9 - y1 / 2
+    return table, run
+
+
+@pytest.mark.parametrize("a1", [0.24, 0.12])
+def test_dc_run_fits_the_dac_step(a1):
+    table, _ = ideal_dc_table(a1=a1)
+    figures = measure("dc", table, 1.8)
+    assert figures["a1_dac"] == pytest.approx(a1, abs=1e-6)
+    assert figures["a1_dac_residual_mv"] < 1e-3
+
+
+def test_dac_step_sign_follows_the_decision():
+    _, run = ideal_dc_table()
+    bits = (run.bits > 0).astype(int)
+    assert dac_step(run.y1, bits)[0] == pytest.approx(0.24, abs=1e-9)
+    assert dac_step(run.y1, 1 - bits)[0] == pytest.approx(-0.24, abs=1e-9)
+
+
+def test_dac_step_residual_reads_added_noise():
+    _, run = ideal_dc_table()
+    bits = (run.bits > 0).astype(int)
+    rng = np.random.default_rng(5)
+    # white noise of 1 mV rms on each state gives steps of sqrt(2) mV rms
+    states = run.y1 + rng.normal(0, 1e-3, run.y1.size)
+    step, residual = dac_step(states, bits)
+    assert step == pytest.approx(0.24, abs=1e-3)
+    assert residual == pytest.approx(np.sqrt(2) * 1e-3, rel=0.1)
+
+
+def test_dac_step_needs_both_decisions_and_equal_lengths():
+    with pytest.raises(MeasurementError):
+        dac_step(np.linspace(0, 1, 20), np.ones(20))
+    with pytest.raises(MeasurementError):
+        dac_step(np.linspace(0, 1, 20), np.tile([0, 1], 9))
