@@ -37,9 +37,10 @@ vrst rstsrc 0 pwl(0 0 8u 0 8.002u {vdd})
 rrst rstsrc rstpad 100
 xrstpad rstpad 0 0 vddd vddd rst_n sky130_fd_sc_hd__buf_2
 
-* 500 Ohm in each input leg, 1 kOhm differential
-rsp sp inp 500
-rsn sn inn 500
+* source impedance of each input leg, 500 Ohm (1 kOhm differential) unless a deck sets rsource
+.param rsource=500
+rsp sp inp {rsource}
+rsn sn inn {rsource}
 
 xdut inp inn clk vref test_mode rst_n dout vdda vddd 0 modulator
 

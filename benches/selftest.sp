@@ -2,8 +2,9 @@ selftest: whole modulator in test mode with the self-test logic in co-simulation
 .include ../blocks/modulator.spice
 .include loop.inc
 
-* -0.25 of full scale held on the pins: a dead test mode counts about 96,
-* open ties about 128 and a working one about 158
+* -0.25 of full scale held on the pins through rsource a leg (500 Ohm in loop.inc; 1 TOhm
+* leaves the pins undriven): a dead test mode counts about 96, a test mode that still takes
+* the pins about 128 and a working one about 160
 .param vicm=0.6
 vsp sp 0 {vicm-0.125}
 vsn sn 0 {vicm+0.125}
@@ -31,7 +32,7 @@ csdo test_sdo 0 5p
 cdone test_done 0 5p
 
 .control
-save v(clk) v(test_sdo) v(test_done) v(test_mode) v(xdut.y1p) v(xdut.y1n) v(dout) v(xdut.clkc) v(xdut.qp) v(xdut.qn) v(xdut.xdac.vbp_filtered) v(xdut.xdac.vbn_filtered) v(xdut.xdac.vbnc_filtered)
+save v(clk) v(test_sdo) v(test_done) v(test_mode) v(xdut.y1p) v(xdut.y1n) v(xdut.vgp) v(xdut.vgn) v(xdut.vcm) i(vsp) i(vsn) v(dout) v(xdut.clkc) v(xdut.qp) v(xdut.qn) v(xdut.xdac.vbp_filtered) v(xdut.xdac.vbn_filtered) v(xdut.xdac.vbnc_filtered)
 * The bridges of the co-simulated logic would cut trtol to 1 for the whole circuit and
 * take four times the time points; they carry only logic levels, so the default stays.
 set xtrtol=7
@@ -52,6 +53,15 @@ let y1 = v(xdut.y1p) - v(xdut.y1n)
 meas tran y1_mean avg y1 from=40u to=130u
 let y1_mean_mv = y1_mean*1000
 print y1_mean_mv
+* the virtual grounds' common mode against vcm and each pin's current, over the counted clocks
+let vg_cm = (v(xdut.vgp) + v(xdut.vgn))/2 - v(xdut.vcm)
+meas tran vg_cm_mean avg vg_cm from=40u to=130u
+let vg_cm_mv = vg_cm_mean*1000
+meas tran inp_mean avg i(vsp) from=40u to=130u
+meas tran inn_mean avg i(vsn) from=40u to=130u
+let pin_p_ua = -1e6*inp_mean
+let pin_n_ua = -1e6*inn_mean
+print vg_cm_mv pin_p_ua pin_n_ua
 set wr_singlescale
 set wr_vecnames
 wrdata selftest.txt v(clk) v(test_sdo) v(test_done)

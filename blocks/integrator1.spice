@@ -3,9 +3,29 @@
 
 * Rs, 16 kOhm a leg as two 8 kOhm units in series (interdigitated in layout)
 XRS1 inp rsp vss sky130_fd_pr__res_high_po_1p41 l=33.53
-XRS2 rsp vgp vss sky130_fd_pr__res_high_po_1p41 l=33.53
+XRS2 rsp rsp_end vss sky130_fd_pr__res_high_po_1p41 l=33.53
 XRS3 inn rsn vss sky130_fd_pr__res_high_po_1p41 l=33.53
-XRS4 rsn vgn vss sky130_fd_pr__res_high_po_1p41 l=33.53
+XRS4 rsn rsn_end vss sky130_fd_pr__res_high_po_1p41 l=33.53
+
+* input isolation
+* In test mode the series switches open and the Rs ends go to vcm, so the integrator takes
+* nothing from the pins, which see 16 kOhm to vcm whatever drives them. The switches sit at the
+* virtual-ground end, where the voltage does not follow the signal, so their resistance is not
+* modulated and adds no distortion.
+* W=40: 18 to 64 Ohm, under 0.4% of Rs in a1, full scale and noise power
+XMSP rsp_end test_mode_b vgp vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=6.96 pd=41.16 ps=49.4
+XMSN rsn_end test_mode_b vgn vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=6.96 pd=41.16 ps=49.4
+* Rs ends to vcm, 0.2 to 0.7 kOhm
+XMTP rsp_end test_mode vcm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTN rsn_end test_mode vcm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* virtual-ground common mode in test mode, 14 to 40 kOhm to vcm
+* Nothing else holds it while the series switches are open, and the DAC's source and sink
+* differ by about 0.4%, which would move it by about 0.7 mV/us.
+XMKP vgp test_mode vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMKN vgn test_mode vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* series-switch gates from vdda
+XMIP test_mode_b test_mode vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIN test_mode_b test_mode vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Rref for the reference, two units of the same array in parallel (4 kOhm)
 XRR1 rref_a rref_b vss sky130_fd_pr__res_high_po_1p41 l=33.53
@@ -18,10 +38,6 @@ XCI1 vgp fbn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=56
 XCI2 vgn fbp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=56
 
 XOTA vgp vgn outp outn vmid ibota vdda vss ota_miller
-
-* input ties to vcm in test mode, 26 Ohm at ss_hot and 1.7 V
-XMTP inp test_mode vcm vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
-XMTN inn test_mode vcm vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
 
 .ends integrator1
 

@@ -36,8 +36,10 @@ DEVICE = re.compile(r"^onoise[._](.+)$")
 
 # shares, by instance path in the bench; the first match wins
 # An extracted integrator1 names its devices x0, x1 and so on, so there its resistors count as
-# Rs (its two Rref units add about 0.01 uV) and its MOSFETs as the OTA (the input ties are off).
+# Rs (its two Rref units add about 0.01 uV) and its MOSFETs as the OTA, the input switches
+# among them.
 GROUPS = [
+    ("switch", re.compile(r"^xint\.xm[iskt][pn]\.")),
     ("rs", re.compile(r"^xint\.(xrs|x\d+\.x0\.r)")),
     ("ota", re.compile(r"^xint\.(xota\.|x\d+\.m)")),
     ("dac", re.compile(r"^xdac2\.")),

@@ -124,6 +124,25 @@ def test_extracted_integrator_names_fall_in_their_shares():
     assert result["noise_rest_uv"] == 0
 
 
+@pytest.mark.parametrize("instance", ["xmsp", "xmsn", "xmtp", "xmkn", "xmip"])
+def test_input_switches_have_a_share_of_their_own(instance):
+    # a switch at a twentieth of the Rs density, with its component entries
+    table = integrator_table(flat(FREQUENCY))
+    switch = table["onoise_r.xint.xrs1.x0.rbody"] / 20
+    table[f"onoise.m.xint.{instance}.{MOS}"] = switch
+    table[f"onoise.m.xint.{instance}.{MOS}.id"] = switch
+    # the total grows with it, at the same gain
+    total = np.sqrt(table["onoise_spectrum"] ** 2 + switch**2)
+    table["inoise_spectrum"] = table["inoise_spectrum"] * total / table["onoise_spectrum"]
+    table["onoise_spectrum"] = total
+    result = noise.input_referred(dict(OPERATING_POINT), table, dac_table(), 40e3)
+    assert result["noise_switch_uv"] == pytest.approx(figures()["noise_rs_uv"] / 20, rel=1e-6)
+    assert result["noise_rs_uv"] == pytest.approx(figures()["noise_rs_uv"], rel=1e-9)
+    assert result["noise_ota_uv"] == pytest.approx(figures()["noise_ota_uv"], rel=1e-9)
+    assert result["noise_rest_uv"] == 0
+    assert figures()["noise_switch_uv"] == 0
+
+
 def test_total_is_the_power_sum_of_the_shares():
     result = figures()
     shares = [value for name, value in result.items() if name.startswith("noise_") and name != "noise_uv"]
