@@ -470,6 +470,7 @@ def integrator_terms(folder):
         raise MeasurementError("the OTA's DC transfer has no positive gain from vd to y1")
     if not values["input_gain_1k"] > 0 or not values["input_current_1k"] > 0:
         raise MeasurementError("the integrator has no gain or no input current at 1 kHz")
+    # a leg is Rs, the on series switch and the bench's 500 Ohm, all inside the measured current
     leg = 1 / values["input_current_1k"] / 2
     capacitance = 1 / (2 * math.pi * 1e3 * values["input_gain_1k"] * leg)
     return {
