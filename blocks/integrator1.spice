@@ -50,3 +50,26 @@ XOTA vgp vgn outp outn vmid ibota vdda vss ota_miller
 *   phase margin fell from 73.3 to 61.5 deg at ff_cold (core configuration, ota1 bench).
 *   It still meets 55 deg. Magic also finds 4.5 pF between the two plates of each side
 *   besides the model's area term, about 80 fF a unit, which would lower a1 by 4%.
+* - The first self-test ties held inp and inn on vcm through 26 to 30 Ohm switches, so the
+*   pins' driver still reached the integrator: with 50 Ohm a leg at 0.63 V the count read 152
+*   at tt (design review of the second landing, finding 25), and a stiff driver 30 mV off vcm
+*   would have pushed about 1 mA a leg into the vcm buffer. Series switches at the
+*   virtual-ground end of Rs now isolate the integrator in test mode, and the pins see
+*   16 kOhm to vcm.
+* - With the series switches open nothing would hold the virtual grounds' common mode. The
+*   DAC's source and sink differ by 0.27 uA at tt (noise bench operating point, commit
+*   fe2c843), which would move it by about 0.7 mV/us over the test, towards the sink
+*   cascode's triode edge or the input pair's. This was worked out, not simulated. The
+*   keepers XMKP and XMKN hold it to vcm in test mode: over the counted clocks it sat 2.3 mV
+*   above vcm at tt with 50 Ohm at 0.63 V and 1.2 mV below at ff_hot (selftest bench on
+*   the circuit of commit 73afb0c).
+* - The switch resistances (18 to 64 Ohm series, 0.2 to 0.7 kOhm to the Rs ends, 14 to
+*   40 kOhm for the keepers, ff_cold to ss_hot) come from an operating point of each device
+*   alone at 0.6 V at every corner, a scratch deck that is not kept. The model's integrator
+*   deck agrees: the leg resistance it measures rose by 37.8 Ohm at tt and 63.7 Ohm at
+*   ss_hot from commit fe2c843 to 73afb0c.
+* - On the schematic the series switches took 0.6 deg of OTA1's phase margin at ff_cold
+*   (72.8 to 72.2 deg, ota1 bench) and 0.4 deg at ff_hot, and at ss_hot the noise row went
+*   from 6.06 to 6.07 uV with a switch share of 0.15 uV (noise bench), commits fe2c843 and
+*   73afb0c. .noise runs at zero input, so a switch's flicker under signal current is not in
+*   the figure.
