@@ -69,7 +69,7 @@ clean:
 include layout/layout.mk
 
 # block benches at the crossing corners, outside CI
-CROSSINGS := ss_cold_rclow,ss_hot_rclow,ff_hot_low,ff_cold_rchigh,fs_cold,sf_cold
+CROSSINGS := ss_cold_rclow,ss_hot_rclow,ff_hot,fs_hot_low,ff_cold_rchigh,fs_cold,sf_cold
 
 .PHONY: crossings
 crossings:

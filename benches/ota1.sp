@@ -88,6 +88,18 @@ let tail2_vds_mv = 1000*v(xint.xota.t2)
 let y2_cm_v = (v(y2p) + v(y2n))/2
 print out_cm_mv vg_mv idda_ua tail1_vsd_mv tail2_vds_mv y2_cm_v
 
+* saturation margins, Vds - Vdsat from the devices (the kit reports both as positive for PMOS)
+let pair1_margin = @m.xint.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xint.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let pair2_margin = @m.xint.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xint.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let pair_margin_mv = 1000*pair1_margin
+if pair2_margin < pair1_margin
+  let pair_margin_mv = 1000*pair2_margin
+end
+let pair_vdsat_mv = 1000*@m.xint.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let tail1_margin_mv = 1000*(@m.xint.xota.xmt.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xint.xota.xmt.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let tail2_margin_mv = 1000*(@m.xint.xota.xm16.msky130_fd_pr__nfet_01v8[vds] - @m.xint.xota.xm16.msky130_fd_pr__nfet_01v8[vdsat])
+print pair_margin_mv pair_vdsat_mv tail1_margin_mv tail2_margin_mv
+
 * loop gain: T = (Tv Ti - 1)/(Tv + Ti + 2), from half the differential quantities
 ac dec 20 10 1g
 let probe_v = (v(outp) - v(outn))/2

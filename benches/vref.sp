@@ -76,6 +76,10 @@ if idac_op_ua < 40
   quit 1
 end
 
+* the vcm buffer's pull-up, Vds - Vdsat at idle
+let pullup_margin_mv = 1000*(@m.xref.xmbp.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xref.xmbp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+print pullup_margin_mv
+
 * vcm buffer loop gain, idle and with 150 uA out of and into vcm
 * T = (Tv Ti - 1)/(Tv + Ti + 2) from the voltage and the current injection
 

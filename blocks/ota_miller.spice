@@ -6,15 +6,18 @@ XMB ibias ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.
 * first-stage tail, twice the diode (62.5 uA)
 XMT tail ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
-* input pair at 0.6 V, wells on the tail
+* input pair at 0.6 V
 * W=240 L=2 in weak inversion: gm and flicker area, the pair's share of the noise is 1.3 uV a side
-XM1 d1n inp tail tail sky130_fd_pr__pfet_01v8_lvt w=240 l=2 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5
-XM2 d1p inn tail tail sky130_fd_pr__pfet_01v8_lvt w=240 l=2 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5
+* Wells on vdda: the body effect lifts the tail by about 0.1 V, which the pair needs across it
+* at fast, hot and 1.7 V.
+XM1 d1n inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=240 l=2 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5
+XM2 d1p inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=240 l=2 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5
 
 * first-stage loads
 * L=20: NMOS flicker referred to the input falls with 1/L^2; at L=2 the loads alone gave 13 uV
-XM3 d1n cm1 vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
-XM4 d1p cm1 vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+* W=150 for a low Vgs, so that d1n and d1p sit near 0.7 V and leave the pair its Vsd
+XM3 d1n cm1 vss vss sky130_fd_pr__nfet_01v8 w=150 l=20 nf=6 ad=21.75 as=29 pd=151.74 ps=202.32
+XM4 d1p cm1 vss vss sky130_fd_pr__nfet_01v8 w=150 l=20 nf=6 ad=21.75 as=29 pd=151.74 ps=202.32
 * The load gates sit on the midpoint of 1 MOhm from each drain, so the loads are diodes
 * for the common mode only. The capacitors carry the fast part of that common mode.
 XRL1 d1n cm1 vss sky130_fd_pr__res_high_po_0p35 l=1004
@@ -28,7 +31,7 @@ XCL2 d1p cm1 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * the input current (about 95 uA peak) around its 156 uA. L=2 for 70 dB at ss_hot.
 XM5 outp d1n t2 vss sky130_fd_pr__nfet_01v8_lvt w=240 l=2 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5
 XM6 outn d1p t2 vss sky130_fd_pr__nfet_01v8_lvt w=240 l=2 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5
-XM16 t2 vbn vss vss sky130_fd_pr__nfet_01v8 w=320 l=2 nf=32 ad=46.4 as=49.3 pd=329.3 ps=349.9
+XM16 t2 vbn vss vss sky130_fd_pr__nfet_01v8 w=640 l=1 nf=64 ad=92.8 as=95.7 pd=658.6 ps=679.1
 * top sources: two thirds fixed from ibias (104 uA), one third from the common-mode loop (52 uA)
 * so that the common-mode loop gain stays low enough for its phase margin
 XM7 outp ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=133.3 l=2 nf=12 ad=19.33 as=22.55 pd=136.8 ps=159.6
@@ -55,11 +58,13 @@ XM10 cmx cms ctail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 p
 * diode loads, XM11 mirrored 1:3.3 into XM7C and XM8C
 XM11 cmfb cmfb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XM12 cmx cmx vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XM13 ctail vbn vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
+XM13 ctail vbn vss vss sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
 
-* NMOS bias, a quarter of ibias, into a wide diode so that the tails keep 0.1 V of margin at ss_cold
+* NMOS bias, a quarter of ibias, into a wide short diode
+* XM15, XM16 and XM13 are at W/L four times their first size, so that XM16 stays saturated
+* with t2 near 0.15 V below the lower d1.
 XM14 vbn ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM15 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM15 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 .ends ota_miller
 
@@ -78,3 +83,11 @@ XM15 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.
 *   same 2.61 pF in the kit model. XMB, XMT, XM3, XM4, XM7C, XM8C and XM9 to XM12 took
 *   other finger counts, W and L unchanged, so that each pair of devices fills one diffusion
 *   row with two fingers to every shared drain.
+* - At ff and fs, 85 C and 1.7 V the input pair left saturation. On commit fe2c843 the ota1
+*   bench at ff_hot read Vsd 134 mV against a Vdsat of 150 mV and 48.5 dB of DC gain, and an
+*   operating point at fs_hot_low gave 76 against 181 mV. The fast lvt PMOS sets the tail low
+*   while the W=50 loads held d1 near 0.85 V. The pair's wells moved from the tail to vdda.
+*   W=100 loads still left the gain at fs_hot_low 6.1 dB below tt (pair gds 8.3 uS against
+*   3.6 uS), so the loads are W=150. The lower d1 then left the second-stage tail 40 mV over
+*   its Vdsat, so its mirror went to four times the W/L. The ota1 bench prints each margin
+*   (Vds - Vdsat of the devices) and sign-off rows hold them.

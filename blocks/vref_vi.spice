@@ -82,18 +82,24 @@ XMB3 db1 db1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4.55 l=4 ad=1.32 as=1.32 pd=9
 XMB4 gn db1 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
 XMBT btail vbpb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
 * floating class AB control and its current
-XMBP gp vbpb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
+* The pull-up has its own diode at W/L = 8 (Vdsat near 0.1 V), because gp sits only 0.2 V
+* below vdda at fast, hot and 1.7 V. XMNU is a copy of XMBN; XMBU is trimmed so that XMBP
+* carries the current the old vbpb mirror gave (1.0 uA at tt), which XMB3 is trimmed for.
+XMBP gp vbpu vdda vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58 nf=1
+XMBU vbpu vbpu vdda vdda sky130_fd_pr__pfet_01v8_lvt w=134 l=8 ad=38.86 as=38.86 pd=268.58 ps=268.58 nf=1
+XMNU vbpu vbnb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 XMFN gp vbn gn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 XMFP gn vbp gp vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
 * translinear stacks setting the output quiescent current
 XMVN vbn vbpb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
 XMD1 vbn vbn dn1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 XMD2 dn1 dn1 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-XMD3 dp1 dp1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1
+XMD3 dp1 dp1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1
 XMD4 vbp vbp dp1 vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
 XMVP vbp vbnb vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 * output pair, 2.5 times the stack devices
-XMPO vcm gp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 nf=1
+* L=1 rather than 0.5 for threshold: the short lvt PMOS left gp 0.13 V below vdda at fs, hot
+XMPO vcm gp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 nf=1
 XMNO vcm gn vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
 * Miller compensation and output decoupling
 XCCN vcm gn sky130_fd_pr__cap_mim_m3_1 w=32 l=32
@@ -148,3 +154,8 @@ XCM vmid vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 *   vcmfb the buffer's loop has 70 degrees of phase margin or more at every corner, idle and at
 *   150 uA either way. The 0.2 V excursion is the output capacitance alone during the first
 *   20 ns, before the class AB stage turns on, and vcm then settles without a second swing.
+* - At ff_hot vcm moved 7.57 mV for 150 uA (vref bench, commit fe2c843), because the pull-up
+*   XMBP (W=6 L=6 on vbpb, Vdsat 0.24 V) sat in triode with gp 0.18 V below vdda and its current
+*   changed with the load. Doubling the error amplifier's current gave 5.71 mV with an untrimmed
+*   offset of -8 mV (ff, 1.7 V, 85 C, passives low, commit 3af9507). XMBP is now W=64 L=8 on a diode of its own (XMBU, fed by XMNU), and XMPO and
+*   XMD3 are L=1, which lifts gp 60 mV further from vdda at fs_hot_low.
