@@ -19,10 +19,11 @@ XCIN4 sump outn sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * Sampling of y1 in phase 1
 * lvt transmission gates pass 0.05 to 1.65 V at 1.7 V
+* PMOS at L=0.5, because at L=0.35 the off device leaks from a leg near vdda into vmid
 XMS1PN inp ph1 leftp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-XMS1PP inp ph1b leftp vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMS1PP inp ph1b leftp vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 XMS1NN inn ph1 leftn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-XMS1NP inn ph1b leftn vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMS1NP inn ph1b leftn vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 
 * Bottom plates to vcm, opened first by ph1e
 * NMOS alone at 0.6 V, so ph1eb and ph2eb are not used
@@ -32,9 +33,9 @@ XMS3N rightn ph1e vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16
 * Transfer in phase 2
 * The left plates return to vmid, the common mode of y1, so the summing nodes settle at vcm
 XMS2PN leftp ph2 vmid vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMS2PP leftp ph2b vmid vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMS2PP leftp ph2b vmid vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 XMS2NN leftn ph2 vmid vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMS2NP leftn ph2b vmid vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMS2NP leftn ph2b vmid vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 XMS4P rightp ph2e sumn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 XMS4N rightn ph2e sump vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 
@@ -75,3 +76,12 @@ CWOP outp vss 30f
 CWON outn vss 30f
 
 .ends integrator2
+
+* Design notes
+* - The settle bench read 29.9 mV of output common-mode error at fs_hot_low (fs, 1.7 V, 85 C,
+*   passives low; limit 20 mV) on commit d50ad9c. The outputs held still and vmid rose 10 mV
+*   within the step's phase 2. With y1p at 1.65 V the off lvt PMOS of XMS1PP (and of XMS2PP in
+*   phase 1), W=4 L=0.35 with its gate at 1.7 V, leaked 455 nA into the left plate and so into
+*   vmid, whose divider is 400 kOhm (operating point, 187 nA at ff_hot). At L=0.5 the leak is
+*   50 nA and the error 10.6 mV. The on-resistance at ss_cold rises from 4.2 to 7.0 kOhm at
+*   its worst, 2.8 ns with Cs.

@@ -29,9 +29,10 @@ XM8 outp vbpc topp vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40
 
 * Top sources under common-mode control
 * Their ibias/2 is the small difference between sink and half tail, so a few percent of mirror error
-* moves it a lot. W is trimmed from 20 to 25.5 for outputs at vmid with cmfb at the ibias voltage (tt).
-XM9 topn cmfb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=25.5 l=2 ad=7.395 as=7.395 pd=51.58 ps=51.58 nf=1
-XM10 topp cmfb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=25.5 l=2 ad=7.395 as=7.395 pd=51.58 ps=51.58 nf=1
+* moves it a lot. W is trimmed from 20 to 24.8, which centres the output common-mode error
+* between ff_hot and ss_cold (outputs at vmid with cmfb at the ibias voltage took 25.5 at tt).
+XM9 topn cmfb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=24.8 l=2 ad=7.192 as=7.192 pd=50.18 ps=50.18 nf=1
+XM10 topp cmfb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=24.8 l=2 ad=7.192 as=7.192 pd=50.18 ps=50.18 nf=1
 
 * Sink gate bias, ibias/2 into a cascoded diode
 * XMB2C copies the cascode so that XMB2 sees the drain voltage of the sinks
@@ -50,3 +51,13 @@ XMB5 vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.5
 XMB6 vbpc vbpc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.7 l=1.5 ad=0.203 as=0.203 pd=1.98 ps=1.98 nf=1
 
 .ends ota_folded
+
+* Design notes
+* - The output common-mode error read 19.6 mV at ff_hot in the settle bench (limit 20 mV) on
+*   commit d50ad9c. It is not leakage on the switched-capacitor nodes: cmfb held within 0.2 mV
+*   through each phase and the sensing capacitors' own error stayed within 2.2 mV. At ff_hot
+*   the OTA needs cmfb 14 mV above the ibias voltage for its currents to balance, because
+*   the L=2 PMOS mirrors run at other Vsd than XMB0 (tail 0.68 V, top sources 0.32 V, against
+*   0.56 V), so the tail gives 1.2% more and the sinks 1.2% less than at tt. ss_cold needs
+*   12 mV the other way. Moving XM9 and XM10 from W=25.5 to 24.8 gave 15.0 mV at ff_hot and
+*   13.8 mV at ss_cold.

@@ -46,6 +46,15 @@ the sense resistors add a zero, which gives over 100 degrees.
 **Second-stage tail at 15 mV over Vdsat at ss_cold.** A wider NMOS bias diode
 and first-stage outputs lifted to about 0.85 V leave 0.13 V.
 
+**Input pair out of saturation at fast, hot and 1.7 V.** The fast lvt PMOS
+sets the tail low while the loads held d1 near 0.85 V, so at ff_hot the pair
+had 134 mV across it against 150 mV of Vdsat and the DC gain fell to 48.5 dB
+(ota1 bench, commit fe2c843). The pair's wells now sit on vdda, whose body
+effect lifts the tail, and the loads are W = 150, which lowers d1 to about
+0.7 V. The second-stage tail then needed a bias mirror at four times the W/L.
+The ota1 bench prints the Vds - Vdsat of the pair and of both tails, and rows
+hold each at 50 mV or more.
+
 DAC
 ---
 
@@ -107,6 +116,18 @@ NOR latch behind.
 **Slow common-mode power-up.** With the CMFB reference capacitor at half the
 sensing capacitor, the output common mode took about 14 clocks to settle.
 Equal capacitors halve the error every clock.
+
+**vmid pulled by a leaking switch.** At fs, 85 C and 1.7 V the off lvt PMOS
+of the sampling gates (L = 0.35) leaked 455 nA from a y1 leg at 1.65 V into
+vmid, whose divider is 400 kOhm, and the settle bench read 29.9 mV of output
+common-mode error at the end of the step. The switches to and from the left
+plates are now L = 0.5, which leaks 50 nA.
+
+**Common-mode error of 19.6 mV at ff_hot.** The switched-capacitor loop held
+cmfb steady, so leakage was not the cause. The OTA needs cmfb 14 mV above the
+ibias voltage there, because its L = 2 PMOS mirrors run at other Vsd than the
+bias diode. The top sources went from W = 25.5 to 24.8, which splits the error
+between ff_hot and ss_cold.
 
 **Common-mode error read inside a transfer.** After the extra delay cell in
 each early-to-late chain, ph2e closes the bottom-plate switch about 0.6 ns
@@ -178,6 +199,14 @@ times. L = 6 devices and nine times the diode area fixed it.
 
 **vcm shift of 5.4 mV at the slow corners** after the buffer's currents were
 halved. An L = 2 error-amplifier pair brings it to 3.4 mV or less.
+
+**vcm shift of 7.57 mV at ff_hot.** The buffer's pull-up (W = 6, L = 6 on the
+bias line, 0.24 V of Vdsat) sat in triode with gp 0.18 V below vdda, so its
+current moved with the load and the error amplifier took up the difference
+(vref bench, commit fe2c843). The pull-up is now W = 64, L = 8 on a diode of
+its own, at about 0.1 V of Vdsat, and the output PMOS and its stack partner
+are L = 1, which holds gp further from vdda. The vref bench prints the
+pull-up's margin.
 
 **Bias starved at ss_cold.** A bias unit with its source at 0.5 V drove a
 regular-threshold PMOS diode at 0.47 V and sat in triode. The mirrors are lvt.
