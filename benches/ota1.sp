@@ -44,7 +44,7 @@ rdcn vgn fbp 1g
 
 * loads: the second integrator held in phase 1, where Cs hangs on the outputs, and the adder
 * Its summing nodes float while the phases are held, so leakage sets its outputs in the
-* operating point (y2_cm_v, from 0.58 V to the rail over the corners). They reach the
+* operating point (y2_cm_v, from 0.26 V to the rail over the corners). They reach the
 * integrator's outputs only through the adder's 1.6 MOhm.
 xint2 outp outn y2p y2n ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vcm vmidref ibota2 vdd2 0 integrator2
 xadd outp outn y2p y2n qp qn 0 adder
