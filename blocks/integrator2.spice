@@ -83,5 +83,6 @@ CWON outn vss 30f
 *   within the step's phase 2. With y1p at 1.65 V the off lvt PMOS of XMS1PP (and of XMS2PP in
 *   phase 1), W=4 L=0.35 with its gate at 1.7 V, leaked 455 nA into the left plate and so into
 *   vmid, whose divider is 400 kOhm (operating point, 187 nA at ff_hot). At L=0.5 the leak is
-*   50 nA and the error 10.6 mV. The on-resistance at ss_cold rises from 4.2 to 7.0 kOhm at
-*   its worst, 2.8 ns with Cs.
+*   50 nA, and with the retrimmed top sources of ota_folded the row reads 7.07 mV there
+*   (make crossings, commit 5b52e32). The on-resistance at ss_cold rises from 4.2 to 7.0 kOhm
+*   at its worst, 2.8 ns with Cs.

@@ -60,4 +60,4 @@ XMB6 vbpc vbpc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.7 l=1.5 ad=0.203 as=0.2
 *   the L=2 PMOS mirrors run at other Vsd than XMB0 (tail 0.68 V, top sources 0.32 V, against
 *   0.56 V), so the tail gives 1.2% more and the sinks 1.2% less than at tt. ss_cold needs
 *   12 mV the other way. Moving XM9 and XM10 from W=25.5 to 24.8 gave 15.0 mV at ff_hot and
-*   13.8 mV at ss_cold.
+*   13.8 mV at ss_cold (settle bench, commit 1197352).

@@ -120,14 +120,15 @@ Equal capacitors halve the error every clock.
 **vmid pulled by a leaking switch.** At fs, 85 C and 1.7 V the off lvt PMOS
 of the sampling gates (L = 0.35) leaked 455 nA from a y1 leg at 1.65 V into
 vmid, whose divider is 400 kOhm, and the settle bench read 29.9 mV of output
-common-mode error at the end of the step. The switches to and from the left
+common-mode error at the end of the step (fs_hot_low in ``runs/crossings.toml``,
+commit d50ad9c). The switches to and from the left
 plates are now L = 0.5, which leaks 50 nA.
 
-**Common-mode error of 19.6 mV at ff_hot.** The switched-capacitor loop held
-cmfb steady, so leakage was not the cause. The OTA needs cmfb 14 mV above the
-ibias voltage there, because its L = 2 PMOS mirrors run at other Vsd than the
-bias diode. The top sources went from W = 25.5 to 24.8, which splits the error
-between ff_hot and ss_cold.
+**Common-mode error of 19.6 mV at ff_hot** (settle bench, commit d50ad9c). The
+switched-capacitor loop held cmfb steady, so leakage was not the cause. The
+OTA needs cmfb 14 mV above the ibias voltage there, because its L = 2 PMOS
+mirrors run at other Vsd than the bias diode. The top sources went from W = 25.5 to 24.8, which splits the error
+between ff_hot (15.0 mV) and ss_cold (13.8 mV) on commit 1197352.
 
 **Common-mode error read inside a transfer.** After the extra delay cell in
 each early-to-late chain, ph2e closes the bottom-plate switch about 0.6 ns

@@ -173,3 +173,78 @@ The loop benches and the mismatch samples were not run at any crossing. fs and s
 cold only. Because fs moves the lvt PMOS threshold further towards fast than ff does (155 mV
 against 90 mV), an fs corner at 85 C and 1.7 V is likely to be worse than ff_hot_low for all
 three findings above and should be the next crossing to run.
+
+## Third run, with fs_hot_low and the fixes for fast, hot and 1.7 V
+
+The crossing ff_hot_low is now the locked sign-off corner ff_hot, so it left
+`runs/crossings.toml` and `make crossings` names ff_hot from the included corner list.
+A new crossing, fs_hot_low (fs, 1.7 V, 85 C, res and cap low), takes the kit's fastest lvt
+PMOS to the low supply and 85 C. The file also holds the three OTA1 saturation rows of the
+sign-off configuration and one row of its own, ota1_gain_crossing. Its bound of 69.9 dB is
+the ota1 bench's DC gain at tt (75.9 dB on commit d50ad9c) less 6 dB, because a row cannot
+read another corner's figure. The bound must be moved whenever the tt figure moves.
+
+The blocks changed before this run, each with its reason in the block's design notes:
+
+| Block | Change |
+|---|---|
+| ota_miller | input pair wells on vdda, loads W=150 (6 fingers), second-stage tail W=640 L=1, its diode W=16 L=1 and the CMFB tail W=64 L=1 |
+| vref_vi | vcm buffer pull-up XMBP W=64 L=8 on its own diode (XMBU W=134 L=8, fed by XMNU), XMPO and XMD3 at L=1 |
+| integrator2 | PMOS of the sampling and left-plate switches (XMS1PP, XMS1NP, XMS2PP, XMS2NP) at L=0.5 |
+| ota_folded | top sources XM9 and XM10 at W=24.8 |
+
+`make crossings` ran on 2026-12-21 from 22:59 to 23:16 UTC on commit 5b52e32, with no
+other change in the tree: 33 min of CPU (1,994 s, user and system time of the make command
+and its children) and 17 min of wall time at -j 2, on the `chip` machine shared with other
+simulations. Every run completed, and the command exited 0.
+
+| Row | Limit | ss_cold_rclow | ss_hot_rclow | ff_hot | fs_hot_low | ff_cold_rchigh | fs_cold | sf_cold |
+|---|---|---|---|---|---|---|---|---|
+| noise (uV) | at most 8 | 4.869 | 5.569 | 5.546 | 5.614 | 5.159 | 5.207 | 5.188 |
+| noise_stretch (uV) | at most 5, stretch | 4.869 | **5.569** | **5.546** | **5.614** | **5.159** | **5.207** | **5.188** |
+| ota1_pm (deg) | at least 55 | 74.48 | 69.07 | 69.02 | 68.58 | 85.05 | 84.55 | 85.44 |
+| ota1_cm_overshoot (%) | at most 15 | 0.088 | 0.118 | 0.105 | 0.107 | 0.210 | 0.217 | 0.245 |
+| ota1_pair_margin (mV) | at least 50 | 546.0 | 402.4 | 285.5 | 193.8 | 480.9 | 354.4 | 654.7 |
+| ota1_tail1_margin (mV) | at least 50 | 94.6 | 190.8 | 304.2 | 344.3 | 415.0 | 283.9 | 98.4 |
+| ota1_tail2_margin (mV) | at least 50 | 74.4 | 63.8 | 75.4 | 67.7 | 85.4 | 77.7 | 79.9 |
+| ota1_gain_crossing (dB) | at least 69.9 | 76.06 | 75.44 | 74.57 | 72.32 | 76.24 | 75.69 | 75.66 |
+| settle (ns) | at most 150 | 26.14 | 30.77 | 32.42 | 32.36 | 43.48 | 43.35 | 43.86 |
+| ota2_overshoot (%) | at most 15 | 6.8e-5 | 8.7e-5 | 2.0e-5 | 1.7e-4 | 1.4e-4 | 1.4e-5 | 1.2e-5 |
+| ota2_cm (mV) | at most 20 | 12.31 | 2.00 | 15.05 | 7.07 | 3.42 | 13.32 | 5.42 |
+| vref_startup (us) | at most 10 | 4.00 | 3.56 | 0.394 | 1.158 | 3.84 | 4.06 | 6.73 |
+| vref_overshoot (%) | at most 15 | 6.62 | 2.67 | 2.02 | 6.13 | 2.0e-7 | 5.0e-7 | 4.08 |
+| vcm_load (mV) | at most 5 | 2.56 | 3.09 | 3.17 | 3.77 | 2.67 | 2.78 | 2.87 |
+| vcm_buffer_pm (deg) | at least 60 | 67.20 | 67.83 | 70.70 | 70.17 | 72.63 | 71.12 | 69.66 |
+| timing_decision (ns) | at least 0.3 | 1.439 | 1.816 | 1.436 | 1.358 | 1.115 | 0.898 | 1.841 |
+| timing_dout (ns) | at least 0.3 | 0.775 | 0.760 | 0.592 | 0.644 | 0.445 | 0.627 | 0.763 |
+| timing_nonoverlap (ns) | at least 0.3 | 1.457 | 1.368 | 0.999 | 1.095 | 0.733 | 1.085 | 1.386 |
+| timing_bottom_plate (ns) | at least 0.3 | 0.775 | 0.763 | 0.576 | 0.631 | 0.453 | 0.606 | 0.715 |
+
+Every row is met but the noise stretch goal, which is missed at every crossing but
+ss_cold_rclow, as before. The DC gain at fs_hot_low is 3.6 dB below its figure at tt. Figures
+of the same run without a row:
+
+| Figure | ss_cold_rclow | ss_hot_rclow | ff_hot | fs_hot_low | ff_cold_rchigh | fs_cold | sf_cold |
+|---|---|---|---|---|---|---|---|
+| vcm at idle, vref.vcm_v (V) | 0.5960 | 0.5972 | 0.5969 | 0.5784 | 0.6045 | 0.6010 | 0.5963 |
+| reference error, vref.vref_err_mv (mV) | -2.50 | -2.16 | -3.50 | -20.71 | -0.05 | -1.94 | -2.27 |
+| pull-up margin, vref.pullup_margin_mv (mV) | 554 | 342 | 175 | 109 | 380 | 313 | 605 |
+| vcm excursion on a 150 uA step, vref.vcm_peak_mv (mV) | 230 | 281 | 288 | 297 | 246 | 255 | 240 |
+| OTA1 noise share, noise.noise_ota_uv (uV) | 2.23 | 2.58 | 2.59 | 2.60 | 2.31 | 2.34 | 2.37 |
+| OTA1 crossover, ota1.gbw_mhz (MHz) | 37.5 | 28.2 | 27.8 | 26.5 | 27.4 | 25.4 | 25.5 |
+
+## Open after the third run
+
+- The reference amplifier's input pair (XMA1, XMA2 of vref_vi, lvt PMOS at 0.5 V) leaves
+  saturation at fs_hot_low, as OTA1's pair did. An operating point of the schematic at
+  fs_hot_low, run outside the benches on the reference as it stands since commit fe2c843,
+  gave XMA1 62 mV across it against 115 mV of Vdsat. rref_a then sits
+  20.7 mV below 0.5 V, so Iref and the DAC current are 4% low, and vcm, which follows Iref
+  through its own resistor, is 0.578 V. At ff_hot the pair keeps 39 mV and the error is
+  -3.5 mV. No row reads either figure.
+- The vcm buffer's first excursion on a 150 uA step grew with the longer output devices,
+  for example from 194 mV (commit fe2c843) to 244 mV (commit 1197352) in the vref bench at
+  ss_cold. vcm still settles without a second swing, and no row reads it.
+- ota2_cm is 15.05 mV at ff_hot and 13.32 mV at fs_cold. The rest of that error is the
+  folded OTA's mirror balance, which moves with the PMOS mirrors' Vsd.
+- The loop benches and the mismatch samples were not run at any crossing.
