@@ -62,7 +62,7 @@ XM13 ctail vbn vss vss sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=9.28 as=13.92 pd
 
 * NMOS bias, a quarter of ibias, into a wide short diode
 * XM15, XM16 and XM13 are at W/L four times their first size, so that XM16 stays saturated
-* with t2 near 0.15 V below the lower d1.
+* with t2 at about 0.15 V once the wider loads have lowered d1.
 XM14 vbn ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XM15 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
