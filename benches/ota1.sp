@@ -44,7 +44,7 @@ rdcn vgn fbp 1g
 
 * loads: the second integrator held in phase 1, where Cs hangs on the outputs, and the adder
 * Its summing nodes float while the phases are held, so leakage sets its outputs in the
-* operating point (y2_cm_v, from 0.58 V to the rail over the corners). They reach the
+* operating point (y2_cm_v, from 0.26 V to the rail over the corners). They reach the
 * integrator's outputs only through the adder's 1.6 MOhm.
 xint2 outp outn y2p y2n ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vcm vmidref ibota2 vdd2 0 integrator2
 xadd outp outn y2p y2n qp qn 0 adder
@@ -87,6 +87,18 @@ let tail1_vsd_mv = 1000*(v(vdda) - v(xint.xota.tail))
 let tail2_vds_mv = 1000*v(xint.xota.t2)
 let y2_cm_v = (v(y2p) + v(y2n))/2
 print out_cm_mv vg_mv idda_ua tail1_vsd_mv tail2_vds_mv y2_cm_v
+
+* saturation margins, Vds - Vdsat from the devices (the kit reports both as positive for PMOS)
+let pair1_margin = @m.xint.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xint.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let pair2_margin = @m.xint.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xint.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let pair_margin_mv = 1000*pair1_margin
+if pair2_margin < pair1_margin
+  let pair_margin_mv = 1000*pair2_margin
+end
+let pair_vdsat_mv = 1000*@m.xint.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let tail1_margin_mv = 1000*(@m.xint.xota.xmt.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xint.xota.xmt.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let tail2_margin_mv = 1000*(@m.xint.xota.xm16.msky130_fd_pr__nfet_01v8[vds] - @m.xint.xota.xm16.msky130_fd_pr__nfet_01v8[vdsat])
+print pair_margin_mv pair_vdsat_mv tail1_margin_mv tail2_margin_mv
 
 * loop gain: T = (Tv Ti - 1)/(Tv + Ti + 2), from half the differential quantities
 ac dec 20 10 1g
