@@ -75,6 +75,8 @@ SELFTEST_ROWS = [
     ("selftest_count", "at the corners"),
     ("selftest_mismatch", "over the mismatch samples"),
     ("selftest_count_input_cm", "at both ends of the input common-mode range"),
+    ("selftest_count_stiff_source", "with 50 Ohm a leg at both ends of that range"),
+    ("selftest_count_undriven", "with the pins undriven"),
 ]
 
 
