@@ -6,8 +6,11 @@
 * truncation-error test stays as loose as reltol 1e-3's. The clock source's breakpoints below
 * cap the steps through the comparator's edge, and the 5 ns ceiling of each deck's tran line
 * keeps the step into each clock edge short, because after a 17 ns step the retiming flop's
-* output flipped in the first step of the edge (runs/decisions.md)
-.option klu reltol=3e-4 trtol=23 bypass=1
+* output flipped in the first step of the edge (runs/decisions.md).
+* Device bypass stays off. It reuses a device's last charges while its voltages move less than
+* the tolerance, and the DAC's filtered bias lines, which only junctions hold, integrated those
+* errors into a drift of 3 to 6 mV over a dc run; a cut of the dc deck took no more CPU without it.
+.option klu reltol=3e-4 trtol=23
 
 * supply ramp from zero, so no latch or integrator starts from a solved operating point
 vdda vdda 0 pwl(0 0 2u {vdd})

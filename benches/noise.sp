@@ -68,6 +68,13 @@ vheldn heldn 0 dc 0.6
 hheldp sensep 0 vheldp 1
 hheldn sense sensep vheldn -1
 
+* Current injections into the steered DAC's filtered lines, off except in their own runs. The
+* junctions and gmin that set a line's conductance carry no noise in .noise, so the script adds
+* 4kTG of each line, with G read at 0.01 Hz and the line's gain to the sense read over the band.
+iinjp 0 xdac2.vbp_filtered dc 0 ac 0
+iinjn 0 xdac2.vbn_filtered dc 0 ac 0
+iinjc 0 xdac2.vbnc_filtered dc 0 ac 0
+
 .control
 op
 let idac_source_ua = 1e6*i(vheldn)
@@ -107,5 +114,32 @@ reset
 noise v(sense) vheldp dec 50 20 10.1k 1
 setplot noise3
 wrdata noise_dac.txt all
+
+* conductance of each filtered line and its gain to the sense
+echo "" > noise_lines.txt
+alter iinjp acmag = 1
+ac lin 1 0.01 0.01
+let line_conductance_p = real(1/v(xdac2.vbp_filtered))
+echo "line_conductance_p = $&line_conductance_p" >> noise_lines.txt
+ac dec 50 20 10.1k
+let gain = mag(v(sense))
+wrdata noise_line_p.txt gain
+alter iinjp acmag = 0
+alter iinjn acmag = 1
+ac lin 1 0.01 0.01
+let line_conductance_n = real(1/v(xdac2.vbn_filtered))
+echo "line_conductance_n = $&line_conductance_n" >> noise_lines.txt
+ac dec 50 20 10.1k
+let gain = mag(v(sense))
+wrdata noise_line_n.txt gain
+alter iinjn acmag = 0
+alter iinjc acmag = 1
+ac lin 1 0.01 0.01
+let line_conductance_c = real(1/v(xdac2.vbnc_filtered))
+echo "line_conductance_c = $&line_conductance_c" >> noise_lines.txt
+ac dec 50 20 10.1k
+let gain = mag(v(sense))
+wrdata noise_line_c.txt gain
+alter iinjc acmag = 0
 .endc
 .end

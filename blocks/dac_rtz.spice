@@ -18,8 +18,10 @@ XMPDC ibdac vbpc vbpcd vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=
 * (deep n-well) tied to ibdac, so no junction on a filtered node carries a bias: leakage, and
 * ngspice's gmin across each junction, have nothing to push against behind the pseudo-resistor.
 * XMBP is NMOS because ibdac sits at 0.64 V at ss_cold, where a PMOS bypass barely conducts.
+* Each bypass keeps its filtered-side junction small, because at 85 C that junction, noiseless in
+* .noise, sets the line's impedance with the pseudo-resistor's own drain (63 to 98 GOhm at ss_hot).
 XMFP vbp_filtered ibdac ibdac ibdac sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMBP vbp_filtered release_n ibdac ibdac sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMBP vbp_filtered release_n ibdac ibdac sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCFP vbp_filtered vdda sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=16
 XMFN vbn_filtered vbn vbn vbn sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMBN vbn_filtered release_p vbn vbn sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
@@ -29,25 +31,15 @@ XMBC vbnc_filtered release_p vbnc vbnc sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=
 XCFC vbnc_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
 
 * reset bypass release
-* While rst_n is low the bypasses short the pseudo-resistors. They open over 5 to 8 us after
-* rst_n rises, so the lines still follow the reference's last settling at ss_cold, and the slow
-* edge injects little charge. Weak bias copies ramp release_p up and release_n down.
+* While rst_n is low the bypasses short the pseudo-resistors. After rst_n rises, an RC of its
+* own (0.95 MOhm and 3.6 pF, 3.4 us at tt) ramps each gate, whatever ibdac does, so the bypasses
+* open slowly and inject little charge, and are off 6 to 9.5 us after rst_n (lines bench).
 XMIP_rst rst_b rst_n vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMIN_rst rst_b rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMRC1 rc1 ibdac vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMRC2 rc2 ibdac rc1 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMRC3 rc3 ibdac rc2 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMRC4 rc ibdac rc3 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMRP release_p rst_b rc vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMRN release_p rst_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCRP vss release_p vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMSC1 sc vbn sc1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSC2 sc1 vbn sc2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSC3 sc2 vbn sc3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSC4 sc3 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSN release_n rst_n sc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSP release_n rst_n vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCRN vdda release_n vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XRRP rst_n release_p vss sky130_fd_pr__res_high_po_0p35 l=950
+XCRP release_p vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2
+XRRN rst_b release_n vss sky130_fd_pr__res_high_po_0p35 l=950
+XCRN release_n vdda sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2
 
 * source units of Idac/8 (7.8 uA), each its own instance for the common-centroid array
 * 38.4 kOhm (0.3 V) under W=120 L=8: the resistor sets the unit's noise and holds its flicker down
@@ -121,15 +113,17 @@ XMND vbn vbn snd vss sky130_fd_pr__nfet_01v8 w=64 l=16 nf=1 ad=18.56 as=18.56 pd
 
 * cascode gate bias
 * vbnc takes 16 uA so that it settles, through its filter capacitor, before reset ends. It
-* splits the sink's headroom between unit and cascode (64 and 92 mV at ss_hot), so that the
-* cascode stays saturated through the 80 mV dips of nd on window edges. vbpc takes 2 uA.
+* splits the sink's headroom between unit and cascode (34 and 121 mV at ss_hot), so that the
+* cascode stays saturated through the dips of nd on the DAC edges, with 14 mV left at ff_hot.
+* vbpc takes 2 uA. XRPWD sets it high enough for XMNW at ss_cold (15 mV of margin), which leaves
+* the source units 45 mV at ff_hot.
 XRPW vdda spw vss sky130_fd_pr__res_high_po_1p41 l=76.7
 XMPW vbnc ibdac spw spw sky130_fd_pr__pfet_01v8_lvt w=240 l=8 nf=2 ad=34.8 as=69.6 pd=240.58 ps=481.16
-XRNWD snwd vss vss sky130_fd_pr__res_high_po_1p41 l=60
+XRNWD snwd vss vss sky130_fd_pr__res_high_po_1p41 l=52
 XMNWD vbnc vbnc snwd vss sky130_fd_pr__nfet_01v8 w=13.44 l=8 nf=1 ad=3.9 as=3.9 pd=27.46 ps=27.46
 XRNW snw vss vss sky130_fd_pr__res_high_po_0p35 l=99
 XMNW vbpc vbn_filtered snw vss sky130_fd_pr__nfet_01v8 w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XRPWD vdda spwd vss sky130_fd_pr__res_high_po_0p35 l=353
+XRPWD vdda spwd vss sky130_fd_pr__res_high_po_0p35 l=300
 XMPWD vbpc vbpc spwd spwd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * switch drivers
@@ -200,3 +194,15 @@ XMI1N_gtz gtz gt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=
 *   there, the 29 pF filter's pole rose to about 15 Hz, and their own current noise reached the
 *   unit gates. Regular-VT devices of the same size hold about 150 GOhm there, and the row
 *   reads 6.03 uV at that crossing and 6.06 uV at ss_hot.
+* - The release ramps first ran from ibdac through weak lvt copies. At ff_hot (ibdac 0.945 V)
+*   release_p was still rising, at 1.13 V, 112 us after rst_n, and at tt it stalled at 0.977 V,
+*   86 mV above vbn, where the lvt bypass of the N line still conducted. Each gate now ramps
+*   through its own RC from rst_n or its complement.
+* - XMBP was W=8. Its drain junction (8.9e-11 S at ss_hot) set the P line at 11.6 GOhm, and
+*   .noise gives junctions no noise: with its 4kTG counted the row read 6.48 uV, not 6.06. At
+*   W=0.42 the line holds 63 GOhm.
+* - The sink cascode had 63 mV of margin at ff_hot, and the DAC edges take 80 to 100 mV of it.
+*   XRNWD went from l=60 to 52, which moves 30 mV from the units to the cascode.
+* - XMNW sat in triode at ss_cold (-45 mV). XRPWD went from l=353 to 300.
+* - With less Vds on the units (these two changes), more of the cascodes' noise and of vbpc's
+*   reaches the output: the DAC's share of the noise row rose from 4.66 to 5.34 uV at ss_hot.

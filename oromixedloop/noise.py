@@ -22,6 +22,15 @@ OUTPUT_TOLERANCE = 50e-3
 DAC_DUTY = 0.5
 TOTAL_TOLERANCE = 0.02
 FILTER_OFFSET_LIMIT_UV = 300.0
+BOLTZMANN = 1.380649e-23
+
+# The filtered lines' conductance is mostly drain junctions and gmin, which carry no noise in
+# .noise; the bench reads each line's conductance and gain to the DAC's output, and 4kTG is added
+# here as its own share. The channels of the pseudo-resistors and bypasses, which .noise does
+# count, are below a thousandth of that conductance at ss_hot, so counting all of it errs high
+# by as little there.
+LINES = ("p", "n", "c")
+LINE_NAMES = {"p": "vbp", "n": "vbn", "c": "vbnc"}
 
 # Vds of the units and cascodes, from nets because an extracted netlist renumbers its devices;
 # their saturation margins (Vds - Vdsat) come from the schematic runs in runs/noise.md
@@ -177,8 +186,25 @@ def shares(frequency, devices, gain_squared):
     return power
 
 
-def input_referred(operating_point, integrator, dac, input_resistance):
-    """Figures: the total and each group's share in uV, and the DAC's operating point."""
+def line_power(frequency, gain, conductance, temperature, referral):
+    """Input-referred band power in V^2 of the thermal noise 4kTG of one filtered line's
+    conductance, through its gain in V at the sense per A into the line."""
+    if not conductance > 0:
+        raise MeasurementError(f"a filtered line's conductance of {conductance:g} S")
+    if temperature is None or not temperature > 0:
+        raise MeasurementError(f"a temperature of {temperature} K")
+    gain = np.asarray(gain, dtype=float)
+    if np.any(gain <= 0):
+        raise MeasurementError("a line's gain to the sense is not positive everywhere")
+    current = math.sqrt(4 * BOLTZMANN * temperature * conductance)
+    return band_power(frequency, current * gain * referral)
+
+
+def input_referred(operating_point, integrator, dac, input_resistance, lines=None, temperature=None):
+    """Figures: the total and each group's share in uV, and the DAC's operating point.
+
+    lines maps each filtered line to its (conductance, {frequency, gain}); temperature is in K.
+    """
     figures = check_operating_point(operating_point)
     if not input_resistance > 0:
         raise MeasurementError(f"input resistance of {input_resistance:g} Ohm")
@@ -198,9 +224,39 @@ def input_referred(operating_point, integrator, dac, input_resistance):
     for group, value in dac_power.items():
         power[group] += value
 
+    if lines is None or set(lines) != set(LINES):
+        raise MeasurementError("the filtered lines' conductances and gains are missing")
+    power["lines"] = 0.0
+    for line in LINES:
+        conductance, table = lines[line]
+        for column in ("frequency", "gain"):
+            if column not in table:
+                raise MeasurementError(f"no {column} column in the gain table of line {line}")
+        power["lines"] += line_power(table["frequency"], table["gain"], conductance, temperature, referral)
+        figures[f"dac_{LINE_NAMES[line]}_line_gohm"] = 1e-9 / conductance
+
     figures.update({f"noise_{group}_uv": math.sqrt(value) * 1e6 for group, value in power.items()})
     figures["noise_uv"] = math.sqrt(sum(power.values())) * 1e6
     return figures
+
+
+def temperature_kelvin():
+    """The corner's temperature, which signoff gives its scripts as SIGNOFF_TEMP in C."""
+    try:
+        return float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    except (KeyError, ValueError):
+        raise MeasurementError("SIGNOFF_TEMP is not set to a number") from None
+
+
+def read_lines(folder):
+    conductances = read_values(folder / "noise_lines.txt")
+    lines = {}
+    for line in LINES:
+        if f"line_conductance_{line}" not in conductances:
+            raise MeasurementError(f"noise_lines.txt lacks line_conductance_{line}")
+        lines[line] = (conductances[f"line_conductance_{line}"],
+                       read_table(folder / f"noise_line_{line}.txt", ["frequency", "gain"]))
+    return lines
 
 
 def main():
@@ -211,6 +267,8 @@ def main():
             read_table(folder / "noise_integrator.txt", ["frequency", "inoise_spectrum", "onoise_spectrum"]),
             read_table(folder / "noise_dac.txt", ["frequency", "onoise_spectrum"]),
             read_values(folder / "noise_input.txt").get("input_resistance", float("nan")),
+            read_lines(folder),
+            temperature_kelvin(),
         )
     except MeasurementError as error:
         print(f"noise: {error}", file=sys.stderr)

@@ -53,6 +53,17 @@ def dac_table():
     }
 
 
+# each filtered line at 100 GOhm with a flat gain of 1e4 V per A to the sense, at 300 K
+LINE_CONDUCTANCE = 1e-11
+LINE_GAIN = 1e4
+TEMPERATURE = 300.0
+
+
+def line_tables(conductance=LINE_CONDUCTANCE):
+    gain = {"frequency": FREQUENCY, "gain": np.full_like(FREQUENCY, LINE_GAIN)}
+    return {line: (conductance, gain) for line in noise.LINES}
+
+
 def flat(frequency):
     return np.full_like(frequency, 10.0)
 
@@ -61,8 +72,9 @@ def integrating(frequency):
     return 1e3 / frequency
 
 
-def figures(operating_point=OPERATING_POINT, gain=flat, input_resistance=40e3):
-    return noise.input_referred(dict(operating_point), integrator_table(gain(FREQUENCY)), dac_table(), input_resistance)
+def figures(operating_point=OPERATING_POINT, gain=flat, input_resistance=40e3, lines=None):
+    return noise.input_referred(dict(operating_point), integrator_table(gain(FREQUENCY)), dac_table(), input_resistance,
+                                line_tables() if lines is None else lines, TEMPERATURE)
 
 
 def test_band_power_of_a_resistor_through_a_flat_gain():
@@ -118,7 +130,7 @@ def test_extracted_integrator_names_fall_in_their_shares():
     renamed = {"onoise_r.xint.xrs1.x0.rbody": "onoise_r.xint.x178.x0.rbody",
                f"onoise.m.xint.xota.xm1.{MOS}": f"onoise.m.xint.x3.{MOS}"}
     table = {renamed.get(name, name): values for name, values in table.items()}
-    result = noise.input_referred(dict(OPERATING_POINT), table, dac_table(), 40e3)
+    result = noise.input_referred(dict(OPERATING_POINT), table, dac_table(), 40e3, line_tables(), TEMPERATURE)
     assert result["noise_rs_uv"] == pytest.approx(figures()["noise_rs_uv"], rel=1e-9)
     assert result["noise_ota_uv"] == pytest.approx(figures()["noise_ota_uv"], rel=1e-9)
     assert result["noise_rest_uv"] == 0
@@ -129,6 +141,44 @@ def test_total_is_the_power_sum_of_the_shares():
     shares = [value for name, value in result.items() if name.startswith("noise_") and name != "noise_uv"]
     assert result["noise_uv"] == pytest.approx(math.sqrt(sum(value**2 for value in shares)), rel=1e-9)
     assert result["noise_rest_uv"] == 0
+
+
+def test_line_conductance_noise_referred_like_the_dac():
+    result = figures()
+    referral = 20e3 * math.sqrt(0.5)
+    one_line = 4 * 1.380649e-23 * TEMPERATURE * LINE_CONDUCTANCE * (LINE_GAIN * referral) ** 2 * 9980
+    assert result["noise_lines_uv"] == pytest.approx(math.sqrt(3 * one_line) * 1e6, rel=1e-6)
+    quadrupled = figures(lines=line_tables(4 * LINE_CONDUCTANCE))
+    assert quadrupled["noise_lines_uv"] == pytest.approx(2 * result["noise_lines_uv"], rel=1e-6)
+    assert result["dac_vbp_line_gohm"] == pytest.approx(100.0)
+
+
+def test_one_line_carries_its_own_conductance():
+    lines = line_tables()
+    lines["n"] = (9 * LINE_CONDUCTANCE, lines["n"][1])
+    result = figures(lines=lines)
+    assert result["noise_lines_uv"] == pytest.approx(figures()["noise_lines_uv"] * math.sqrt(11 / 3), rel=1e-6)
+    assert result["dac_vbn_line_gohm"] == pytest.approx(100.0 / 9)
+    assert result["dac_vbnc_line_gohm"] == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("conductance", [0.0, -1e-11, float("nan")])
+def test_bad_line_conductance_fails(conductance):
+    with pytest.raises(MeasurementError):
+        figures(lines=line_tables(conductance))
+
+
+def test_missing_line_fails():
+    lines = line_tables()
+    del lines["c"]
+    with pytest.raises(MeasurementError):
+        figures(lines=lines)
+
+
+def test_missing_temperature_fails():
+    with pytest.raises(MeasurementError):
+        noise.input_referred(dict(OPERATING_POINT), integrator_table(flat(FREQUENCY)), dac_table(), 40e3,
+                             line_tables(), None)
 
 
 def test_operating_point_figures_are_passed_on():
@@ -190,7 +240,7 @@ def test_devices_must_add_up_to_the_total():
     table = integrator_table(flat(FREQUENCY))
     table["onoise_spectrum"] = table["onoise_spectrum"] * 1.1
     with pytest.raises(MeasurementError):
-        noise.input_referred(OPERATING_POINT, table, dac_table(), 40e3)
+        noise.input_referred(OPERATING_POINT, table, dac_table(), 40e3, line_tables(), TEMPERATURE)
 
 
 def test_table_without_device_densities_fails():
@@ -202,7 +252,7 @@ def test_table_without_input_density_fails():
     table = integrator_table(flat(FREQUENCY))
     del table["inoise_spectrum"]
     with pytest.raises(MeasurementError):
-        noise.input_referred(OPERATING_POINT, table, dac_table(), 40e3)
+        noise.input_referred(OPERATING_POINT, table, dac_table(), 40e3, line_tables(), TEMPERATURE)
 
 
 def write_table(path, table, garble=False):
@@ -221,7 +271,11 @@ def write_run(folder, garble=None, leave_out=None):
         "noise_integrator.txt": lambda path: write_table(path, integrator_table(flat(FREQUENCY)), garble == path.name),
         "noise_dac.txt": lambda path: write_table(path, dac_table(), garble == path.name),
         "noise_input.txt": lambda path: path.write_text("input_resistance = 4.0e+04\n"),
+        "noise_lines.txt": lambda path: path.write_text("".join(f"line_conductance_{line} = 1e-11\n" for line in noise.LINES)),
     }
+    for line in noise.LINES:
+        files[f"noise_line_{line}.txt"] = lambda path: write_table(
+            path, {"frequency": FREQUENCY, "gain": np.full_like(FREQUENCY, LINE_GAIN)}, garble == path.name)
     for name, write in files.items():
         if name != leave_out:
             write(folder / name)
@@ -230,6 +284,7 @@ def write_run(folder, garble=None, leave_out=None):
 def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     write_run(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
     assert noise.main() == 0
     printed = capsys.readouterr().out
     assert "estimate from .noise" in printed
@@ -237,22 +292,33 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     assert "dac_sink_cascode_vds_mv = 75" in printed
 
 
-@pytest.mark.parametrize("name", ["noise_op.txt", "noise_integrator.txt", "noise_dac.txt", "noise_input.txt"])
+@pytest.mark.parametrize("name", ["noise_op.txt", "noise_integrator.txt", "noise_dac.txt", "noise_input.txt",
+                                  "noise_lines.txt", "noise_line_n.txt"])
 def test_main_fails_on_a_missing_file(tmp_path, monkeypatch, name):
     write_run(tmp_path, leave_out=name)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
     assert noise.main() == 1
 
 
-@pytest.mark.parametrize("name", ["noise_integrator.txt", "noise_dac.txt"])
+@pytest.mark.parametrize("name", ["noise_integrator.txt", "noise_dac.txt", "noise_line_p.txt"])
 def test_main_fails_on_a_garbled_table(tmp_path, monkeypatch, capsys, name):
     write_run(tmp_path, garble=name)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
     assert noise.main() == 1
     assert "noise_uv" not in capsys.readouterr().out
 
 
+def test_main_fails_without_the_temperature(tmp_path, monkeypatch):
+    write_run(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    assert noise.main() == 1
+
+
 def test_main_fails_on_a_garbled_operating_point(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
     write_run(tmp_path)
     path = tmp_path / "noise_op.txt"
     path.write_text(path.read_text().replace("= 0.6004", "= 0.6O04"))
