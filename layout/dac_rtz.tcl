@@ -50,8 +50,8 @@ set sinks {ns1 ns2 ns3 ns4 ns9 ns5 ns6 ns7 ns8}
 set lower [list vss vdda vbp_filtered pc pc9 $sources pd pd9 vbpc ibdac vbpcd vbn vbnc \
     {spd spb spw spwd} vbn_filtered vbnc_filtered release_p release_n]
 set upper [list vss vdda vbn_filtered nc nc9 $sinks vbnc_filtered nd nd9 vgp vgn vcm pd pd9 \
-    gp gn gz gt gtz dp dn dz test_mode dpb dnb dzb tmb rst_n rst_b {snd snwd snw rc sc} \
-    release_p release_n vbn vbnc vbpc ibdac]
+    gp gn gz gt gtz dp dn dz test_mode dpb dnb dzb tmb rst_n rst_b {snd snwd snw} \
+    release_p release_n vbn vbnc vbpc]
 set ports {vgp vgn dp dn dz test_mode rst_n ibdac vcm vdda vss}
 
 proc track_width {net} {
@@ -405,7 +405,7 @@ resistor xrpb sky130::sky130_fd_pr__res_high_po_1p41 19.64 vdda spb $body_x
 set body_x [fet xmpw $pfet_lvt 120 8 {spw ibdac vbnc ibdac spw} spw]
 resistor xrpw sky130::sky130_fd_pr__res_high_po_1p41 76.7 vdda spw $body_x
 fet xmpwd $pfet_lvt 8 4 {spwd vbpc vbpc} spwd
-snake xrpwd 353 8 vdda spwd
+snake xrpwd 300 8 vdda spwd
 
 # gate filters, each pseudo-resistor and bypass in the well of its unfiltered node
 fet xmfp sky130::sky130_fd_pr__pfet_01v8 0.42 8 {vbp_filtered ibdac ibdac} ibdac
@@ -417,7 +417,7 @@ fet xmbc $pfet_lvt 2 0.5 {vbnc release_p vbnc_filtered} vbnc
 # XMBP in an isolated p-well on ibdac
 # The deep n-well keeps 4.5 um from every other n-well, and its ring is tied to vdda.
 set cursor [expr {$cursor + 3.0}]
-fet xmbp sky130::sky130_fd_pr__nfet_01v8_lvt 8 0.5 {ibdac release_n vbp_filtered} ibdac
+fet xmbp sky130::sky130_fd_pr__nfet_01v8_lvt 0.42 0.5 {ibdac release_n vbp_filtered} ibdac
 select cell xmbp
 lassign [box values] x1 y1 x2 y2
 select clear
@@ -425,7 +425,7 @@ box values [grid [expr {$x1 - 1.6}]] [grid [expr {$y1 - 1.6}]] [grid [expr {$x2 
 units internal
 sky130::deep_nwell_draw
 units microns
-riser vdda [expr {$x2 + 0.6}] [expr {$y2 + 1.63}] li
+riser vdda [grid [expr {($x1 + $x2) / 2.0}]] [expr {$y2 + 1.63}] li
 set cursor [expr {$x2 + 6.0}]
 
 mims xcfp 4 4 vbp_filtered vdda
@@ -465,7 +465,7 @@ fet xmspz9 $nfet 1 0.15 {pd9 gtz vcm} vss
 foreach k {1 2 3 4 5 6 7 8} {fet xmnd$k $nfet 64 16 {snd vbn vbn} vss}
 resistor xrnd sky130::sky130_fd_pr__res_high_po_1p41 12.69 snd vss
 fet xmnwd $nfet 13.44 8 {snwd vbnc vbnc} vss
-resistor xrnwd sky130::sky130_fd_pr__res_high_po_1p41 60 snwd vss
+resistor xrnwd sky130::sky130_fd_pr__res_high_po_1p41 52 snwd vss
 fet xmnw $nfet 16 16 {snw vbn_filtered vbpc} vss
 snake xrnw 99 4 snw vss
 
@@ -479,17 +479,13 @@ foreach {input middle output} {dp dpb gp dn dnb gn dz dzb gz test_mode tmb gt} {
 fet xmi1p_gtz $pfet 2 0.15 {vdda gt gtz} vdda
 fet xmi1n_gtz $nfet 0.42 0.5 {vss gt gtz} vss
 
-# slow reset release
+# slow reset release, an RC for each bypass gate
 fet xmip_rst $pfet 1 0.15 {vdda rst_n rst_b} vdda
 fet xmin_rst $nfet 0.5 0.15 {vss rst_n rst_b} vss
-fet xmrc $pfet_lvt 0.42 8 {vdda ibdac . ibdac . ibdac . ibdac rc} vdda
-fet xmrp $pfet 0.42 0.15 {rc rst_b release_p} vdda
-fet xmrn $nfet 1 0.15 {vss rst_b release_p} vss
-fet xcrp $nfet 20 20 {vss release_p vss} vss
-fet xmsc $nfet 0.42 8 {vss vbn . vbn . vbn . vbn sc} vss
-fet xmsn $nfet 0.42 0.15 {sc rst_n release_n} vss
-fet xmsp $pfet 1 0.15 {vdda rst_n release_n} vdda
-fet xcrn $pfet 20 20 {vdda release_n vdda} vdda
+snake xrrp 950 16 rst_n release_p
+snake xrrn 950 16 rst_b release_n
+mims xcrp 1 2 release_p vss
+mims xcrn 1 2 release_n vdda
 
 channel
 
@@ -508,3 +504,6 @@ quit -noprompt
 #   as narrower than 3 um. It is called with internal units.
 # - A snake of three legs put one end at the top, where its riser left a bare li pad (li.6).
 #   Snakes take an even number of legs.
+# - With XMBP at its minimum width, its vbp_filtered lead-out beyond the guard ring met the deep
+#   n-well ring's vdda riser at the ring's right corner. That riser now leaves from the middle of
+#   the ring's top side.
