@@ -83,6 +83,69 @@ rst_n rises, so the lines follow the reference's last settling.
 over Vdsat, less than the virtual ground's dip on a DAC edge. The stronger
 vbnc bias gives it 92 mV on the schematic.
 
+**Filtered lines drifting in the loop runs.** In every dc run of CI the
+filtered bias lines drifted, vbn_filtered by 3.35 mV at tt over the 100 us of
+counted clocks, as if 1.6 nA flowed into its capacitors. Three causes were
+candidates: the tail of the reset release, charge pumped onto a line through
+the switching units' gate-drain capacitance, and leakage. Most of it came from
+the simulator. The loop decks ran with ``.option bypass=1``, under which
+ngspice skips a device whose terminal voltages moved less than its tolerance
+and reuses its last currents and charges. A line held only by junctions (about
+100 GOhm) integrates the resulting charge errors. We showed it in a bench of
+the reference, the DAC, the clock block and both integrators at tt, with the
+lines floating after the release: over 10 us vbn_filtered moved 0.55 mV with
+device bypass at reltol 3e-4, 0.31 mV with device bypass at reltol 1e-4, and
+32 uV without it, at reltol 3e-4 as at 1e-5. Those 32 uV are the end of the
+release ramp. The loop decks now run without device bypass, which cost no CPU
+in a 30 us cut of the dc deck at tt (194 s against 202 s with it).
+
+The release was the second cause. Its ramps ran from ibdac through weak lvt
+copies, so at ff_hot, with ibdac at 0.945 V, release_p was still rising (1.13 V)
+112 us after rst_n, and at tt it stalled at 0.98 V, only 86 mV above vbn, where
+the N line's lvt bypass still conducted. Each bypass gate now ramps through an
+RC of its own from rst_n (0.95 MOhm and 3.6 pF at tt), and both gates are
+within 0.2 V of their rails 6.0 to 9.5 us after rst_n at the five corners
+(lines bench), before the loop benches start counting 17 us after it.
+
+Pumping needs a conduction path that rectifies, because a charge-conserving
+device model returns every charge each period. The lines bench holds each
+line at its diode's voltage and 2 mV either side with the DAC switching, and
+compares the conduction current of the line's pseudo-resistor and bypass
+(channel and drain junction), averaged over the switching clocks, with the same
+current at the operating point. The difference is a fraction of a femtoampere
+at every corner, and the voltage where the conduction balances lies within
+4 uV of the diode node. The source that holds the line also carries what the
+three clocks of transient leave of the capacitive currents (30 to 160 pA at
+ss_hot), far above those conduction currents, so the balance is read from the
+devices. Leakage has nothing to drive it: every junction on a line sits at
+zero bias, and the kit models no gate tunnelling. Over a recording of seconds
+a line therefore stays near where the release leaves it, 0.1 mV from its
+diode node (lines bench), and drifts toward the balance point with the time
+constant of its capacitance and junctions, seconds at 85 C and hours at -20 C.
+Either keeps Idac within 0.03 % of its bypassed value. Every loop run prints
+each line's drift over its counted clocks, and rows hold them to the lines'
+shares of a 0.5 % Idac budget.
+
+**Noise of the lines' conductance.** At 85 C a filtered line's impedance is
+set by drain junctions, the bypass's and the pseudo-resistor's own, whose
+channel at zero gate drive is far weaker. Junctions carry no noise in
+``.noise``, nor does ngspice's gmin. With XMBP at W = 8 the P line was
+10.4 GOhm at ss_hot, and with its 4kTG counted the noise row read 6.49 uV, not
+6.06. XMBP is now of minimum width (63 GOhm), and the noise bench injects a
+current into each line, reads its conductance and its gain to the DAC's
+output, and adds 4kTG as its own share (noise_lines_uv, 1.23 uV at ss_hot). At
+the cold corners gmin alone sets the lines at about 500 GOhm, so there that
+share counts a conductance that silicon lacks, and errs high.
+
+**Sink cascode on the DAC edges, and XMNW at ss_cold.** At ff_hot the sink
+cascode had 63 mV over Vdsat, and the DAC edges take 80 to 100 mV of it. A
+shorter XRNWD moves 30 mV from the units to the cascode, which keeps 14 to
+65 mV on the edges over the five corners (lines bench). XMNW, the vbpc sink,
+sat in triode at ss_cold (-45 mV); a shorter XRPWD raises vbpc and leaves it
+15 mV. Both cost noise: with less Vds on the units, more of the cascodes'
+noise and of vbpc's reaches the output, and the DAC's share of the noise row
+rose from 4.66 to 5.34 uV at ss_hot.
+
 Second integrator, adder and comparator
 ---------------------------------------
 

@@ -24,6 +24,7 @@ From attempt 4 on, the testbench writes every device's density and the script in
 | 4 | pseudo-resistor filters on the ibdac and vbn lines, unit gates as the capacitors | 22.50 | 0.02 | 22.16 | not run |
 | 5 | MIM capacitors on the filtered lines, vbnc filtered, test units always on | 6.21 | 0.03 | 4.85 | not run |
 | 6 | power-up settling: slow reset release, faster bias lines, sink headroom | 6.07 | 0.03 | 4.66 | 213 uA |
+| 7 | minimum bypass junction, RC reset release, sink cascode and vbpc-sink margins; the lines' 4kTG counted (1.23 uV) | 6.72 | 0.03 | 5.34 | 213.5 uA |
 
 | Attempt | Command |
 |---|---|
@@ -31,8 +32,9 @@ From attempt 4 on, the testbench writes every device's density and the script in
 | 4 | `signoff sim build/dacnoise/attempts/a4/attempt.toml noise --corner ss_hot --out build/dacnoise/attempts/a4/run -j 1` |
 | 5 | `signoff sim build/dacnoise/attempts/a5/attempt.toml noise --corner ss_hot --out build/dacnoise/attempts/a5/run -j 1` |
 | 6 | `signoff sim signoff/oromixedloop.toml noise --corner ss_hot --out build/dacnoise/a6_ss_hot -j 1` |
+| 7 | `signoff sim signoff/oromixedloop.toml noise --corner ss_hot --samples 0 --out build/noise_ss_hot -j 1` (commit b7ced1d) |
 
-The supply currents of dac_rtz come from an operating point at tt with the DAC steered into nodes held at 0.6 V (scratch runs build/dacnoise/supply/a3 and build/dacnoise/supply/a6).
+The supply currents of dac_rtz come from an operating point at tt with the DAC steered into nodes held at 0.6 V (scratch runs build/dacnoise/supply/a3 and build/dacnoise/supply/a6, and for attempt 7 build/scratch/runs/sup_tt, against 213.2 uA for attempt 6 in the same deck).
 
 ### Attempt 1
 
@@ -68,42 +70,54 @@ This attempt keeps the filters and makes them settle before reset ends, at every
 
 The row reads 6.07 uV at ss_hot. In a start-up scratch bench (reference and DAC from the supply ramp, rst_n at 8 us, DAC switching), every filtered line ends within 0.15 mV of its diode node at tt, ss_cold, ss_hot and ff_cold (build/dacnoise/startup/a6-CORNER). The same design also fixes the sink cascode's headroom (below).
 
+### Attempt 7
+
+At 85 C a filtered line's impedance is set by drain junctions and by ngspice's gmin, which carry no noise in `.noise`. With the ibdac line's bypass XMBP at W = 8 its drain junction (8.9e-11 S at ss_hot) held that line at 10.4 GOhm, and the row of attempt 6 reads 6.49 uV at ss_hot once 4kTG of each line's conductance is counted (scratch run build/scratch/noise_old_ss_hot, the attempt-6 DAC in the current testbench). The testbench now injects a current into each filtered line of the steered DAC, reads its conductance at 0.01 Hz and its gain to the DAC's output over the band, and the script adds 4kTG as the share noise_lines_uv. It counts the whole conductance, although the channels of the pseudo-resistors and bypasses carry noise in `.noise` already; at ss_hot they are below a thousandth of it.
+
+This attempt also makes the DAC's margins and reset release hold at every corner:
+
+- XMBP is of minimum width (W = 0.42), which holds the ibdac line at 63 GOhm at ss_hot.
+- Each bypass gate ramps through an RC of its own from rst_n, so the release no longer depends on ibdac.
+- XRNWD moves 30 mV of the sinks' headroom from the units to the cascode, which then stays saturated through the DAC edges at every corner.
+- XRPWD raises vbpc, so that the vbpc sink XMNW is saturated at ss_cold.
+
+The last two cost noise. With less Vds on the units, more of the sink cascode's own noise (1.30 to 2.20 uV) and of the vbpc branch (XMNW, its resistor, XRPWD and XMPWD together, 0.45 to 2.22 uV) reaches the output, and the DAC's share rose from 4.66 to 5.34 uV. The lines' share fell from 2.33 to 1.23 uV, and the row reads 6.72 uV at ss_hot.
+
 ## Where the row stands
 
-The row is met with attempt 6: 6.07 uV at ss_hot against 8 uV, and 6.06 uV with both drawn cells simulated from their extraction (`signoff sim signoff/core.toml noise --corner ss_hot --out build/coord/corenoise -j 1` on commit 85c7975, where `signoff/core.toml` holds the row on the extracted cells; the CI run in `runs/signoff.md` gives the binding figures). The stretch goal of 5 uV is missed at ss_hot. What remains is mostly the units' own noise, OTA1 and Rs, which only more degeneration voltage or current would lower. The shares of attempt 6 at each corner come from `signoff sim signoff/oromixedloop.toml noise --corner CORNER --out build/dacnoise/final_CORNER -j 1`, with integrator1 simulated from its extraction (capacitance only) and the DAC, the reference, the adder and integrator2 from their schematics. The same runs with integrator1 on its schematic (build/dacnoise/a6_CORNER) agree to 0.001 uV.
+The row is met with attempt 7: 6.72 uV at ss_hot against 8 uV on the schematic (commit b7ced1d), and 6.72 uV with both drawn cells simulated from their extraction (`signoff sim signoff/core.toml noise --corner ss_hot --samples 0 --out build/core_noise_ss_hot -j 1` on commit c3b6d2f, after `signoff run signoff/core.toml --only drc,lvs,pex` passed). The stretch goal of 5 uV is missed at ss_hot. What remains is mostly the units' own noise, OTA1 and Rs, which only more degeneration voltage or current would lower. The shares at each corner come from `signoff sim signoff/oromixedloop.toml noise --corner CORNER --samples 0 --out build/noise_CORNER -j 1` on commit b7ced1d, with every block on its schematic.
 
-| Share (uV) | ss_hot | tt | ss_cold | ff_cold |
-|---|---|---|---|---|
-| noise_uv | 6.07 | 5.42 | 5.27 | 4.90 |
-| noise_dac_uv | 4.66 | 4.18 | 4.08 | 3.82 |
-| of which sink units | 3.78 | 3.39 | 3.30 | 3.08 |
-| of which source units | 2.35 | 2.03 | 1.98 | 1.77 |
-| of which cascodes | 1.30 | 1.29 | 1.38 | 1.34 |
-| noise_ota_uv | 2.74 | 2.54 | 2.44 | 2.35 |
-| noise_rs_uv | 2.71 | 2.30 | 2.22 | 1.94 |
-| noise_source_uv | 0.44 | 0.41 | 0.37 | 0.37 |
-| noise_ref_uv | 0.03 | 0.02 | 0.01 | 0.02 |
-| noise_load_uv | 0.0002 | 0.0002 | 0.0001 | 0.0001 |
+| Share (uV) | ss_hot | tt | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| noise_uv | 6.72 | 5.79 | 5.54 | 5.22 | 7.00 |
+| noise_dac_uv | 5.34 | 4.63 | 4.41 | 4.20 | 5.70 |
+| noise_lines_uv | 1.23 | 0.49 | 0.44 | 0.50 | 1.51 |
+| noise_ota_uv | 2.73 | 2.54 | 2.44 | 2.35 | 2.90 |
+| noise_rs_uv | 2.71 | 2.30 | 2.22 | 1.94 | 2.37 |
+| noise_source_uv | 0.44 | 0.41 | 0.37 | 0.37 | 0.44 |
+| noise_ref_uv | 0.03 | 0.02 | 0.02 | 0.02 | 0.03 |
 
-The operating point of the steered DAC in the same runs gave these saturation margins (Vds - Vdsat, mV), from the devices' own parameters on the DAC's schematic. The on switches sit in triode by design, so their margin is negative. Once dac_rtz was drawn, the testbench prints the Vds of the same devices from their nets instead, because the extracted netlist renumbers its devices and ngspice cannot reach their Vdsat. Its check now fails only on a Vds of zero or below, so the margins below are the schematic's record and are not rechecked on extraction.
+At tt and at the cold corners gmin alone (1 pS across each junction) sets the lines at about 500 GOhm, so noise_lines_uv counts there a conductance that silicon lacks, and errs high.
 
-| Margin (mV) | ss_hot | tt | ss_cold | ff_cold |
-|---|---|---|---|---|
-| source unit | 136.5 | 159.5 | 137.8 | 177.2 |
-| source cascode | 321.7 | 416.1 | 396.5 | 504.9 |
-| source switch | -196.8 | -210.0 | -141.4 | -199.7 |
-| sink unit | 64.4 | 69.2 | 65.2 | 73.1 |
-| sink cascode | 92.0 | 116.0 | 153.3 | 134.1 |
-| sink switch | -205.3 | -213.9 | -149.1 | -201.4 |
+The lines testbench prints the DAC's saturation margins (Vds - Vdsat, mV) at its operating point, with the DAC dumped into vcm, from the devices' own parameters on the schematic, and the sink cascode's least margin over the DAC edges with the first integrator's virtual grounds (`signoff sim signoff/oromixedloop.toml lines --corner CORNER --samples 0 --out build/lines_CORNER -j 1`, commit b7ced1d).
 
-In attempt 3 the sink cascode had 21 mV of margin at ss_hot and the unit 131 mV. In a loop run at ss_hot the switch node below the cascode dips about 80 mV on every window edge (virtual grounds 63 mV). With attempt 3 the cascode then fell to 51 mV of Vds and the units' drains moved 16 mV. With attempt 6 the cascode keeps 95 mV of Vds against its 90 mV of Vdsat, and the units' drains move 2 mV (scratch runs build/dacnoise/loop/base_sshot and build/dacnoise/loop/a6_sshot).
+| Margin (mV) | ss_hot | tt | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| source unit | 55.3 | 73.8 | 85.0 | 89.0 | 44.4 |
+| source cascode | 401.9 | 499.7 | 451.8 | 589.1 | 341.2 |
+| sink unit | 34.4 | 39.1 | 35.3 | 42.9 | 42.9 |
+| sink cascode | 121.1 | 146.7 | 180.8 | 166.4 | 95.1 |
+| sink cascode on the DAC edges | 23.0 | 52.1 | 26.1 | 64.7 | 14.2 |
+| vbpc sink XMNW | 130.2 | 211.3 | 15.4 | 303.6 | 224.2 |
 
-The whole loop still converts with this DAC. The dc bench at tt (`signoff sim signoff/oromixedloop.toml dc --corner tt --samples 0 --out build/dacnoise/dc2 -j 1`) gives a ones density of 0.621 with no decision against the adder's sign, at the nominal input common mode and at 0.57 V. The vref bench at ss_cold, which loads the reference with the real DAC and releases rst_n at 8 us, gives a start-up of 6.46 us and moves Idac by 0.02% at the release (build/dacnoise/vref_ss_cold).
+In attempt 6 the sink cascode had 63 mV of margin at ff_hot, less than the 80 to 100 mV that the DAC edges take from it, and XMNW sat in triode at ss_cold (-45 mV). The noise testbench prints the Vds of the same devices from their nets, because the extracted netlist renumbers its devices, and fails only on a Vds of zero or below.
+
+The whole loop still converts with this DAC. The dc bench on commit c3b6d2f (`signoff sim signoff/oromixedloop.toml dc --corner CORNER --samples 0 --at vicm=0.6 --out build/dc_CORNER -j 1`) gives a ones density of 0.6211 at tt and 0.6250 at ff_hot, with no decision against the adder's sign and no DOUT glitch. Over the counted clocks vbp_filtered, vbn_filtered and vbnc_filtered drift by -0.0008, 0.020 and 0.152 mV at tt and by -0.0004, 0.006 and 0.061 mV at ff_hot.
 
 ## Leakage, gmin and the pseudo-resistors
 
-ngspice's BSIM4 puts gmin (1 pS by default) across every drain and source junction, as a real current gmin times the junction voltage in DC and transient and as a noiseless conductance in `.noise`. Behind 37 GOhm a filtered node with one junction biased at 0.8 V would sit 30 mV off in the simulation, a shift that silicon would not show, and the modelled junction leakage of a minimum NMOS drain at 85 C (0.3 pA at 0.8 V in a scratch operating point) would shift it by 10 mV more. The design therefore puts every device on a filtered line in a well tied to that line's diode node, so that no junction there carries a bias, and the testbench prints each line's offset from its diode node. The script fails if one exceeds 300 uV. In attempt 6 the offsets are 2 uV or less at every corner.
+ngspice's BSIM4 puts gmin (1 pS by default) across every drain and source junction, as a real current gmin times the junction voltage in DC and transient and as a noiseless conductance in `.noise`. Behind 37 GOhm a filtered node with one junction biased at 0.8 V would sit 30 mV off in the simulation, a shift that silicon would not show, and the modelled junction leakage of a minimum NMOS drain at 85 C (0.3 pA at 0.8 V in a scratch operating point) would shift it by 10 mV more. The design therefore puts every device on a filtered line in a well tied to that line's diode node, so that no junction there carries a bias, and the testbench prints each line's offset from its diode node. The script fails if one exceeds 300 uV. In attempt 6 the offsets are 2 uV or less at every corner, and in attempt 7 8 uV or less (vbnc_filtered at ff_hot).
 
-The parallel gmin still caps what the simulation sees of each pseudo-resistor. The testbench printed the device's own resistance (1/gds) on the schematic: 37 GOhm at ss_hot, 119 GOhm at tt, 332 GOhm at ff_cold and 214 TOhm at ss_cold, where gmin leaves about 0.5 TOhm in the simulation. The capped value only lets more of the diode's noise through, so the figures err high. The kit models no gate tunnelling, so leakage into the unit gates is not simulated. A line shifts by 0.3 mV for every 8 pA of leakage at ss_hot and every 1.4 fA at ss_cold.
+The drain junctions and gmin, not the pseudo-resistors' channels, set each line's impedance. The figures above (37 GOhm at ss_hot, 214 TOhm at ss_cold) were the channels of the lvt pseudo-resistors of attempts 4 and 5. The regular-VT devices that replaced them have a channel of about 330 TOhm at ss_hot (gds 3e-15 S); their own drain junction (7.4 pS at 85 C) and the bypass's hold the lines at 63 to 98 GOhm at ss_hot in attempt 7, and at tt and the cold corners gmin alone leaves about 500 GOhm. An earlier version of this record said that the capped value only let more of the diode's noise through, so that the figures erred high. That was wrong. The junctions and gmin that set the impedance carry no noise in `.noise`, so their own 4kTG was missing and the figures erred low: attempt 6 reads 6.49 uV at ss_hot with it, not 6.06. The script adds it from attempt 7 on. The kit models no gate tunnelling, so leakage into the unit gates is not simulated. A line shifts by 0.3 mV for every 3 to 5 pA of leakage at ss_hot.
 
-After reset the filtered lines follow slow changes of the bias, such as a temperature drift, with a time constant of R times C: about 2 s on the ibdac line and 3.4 s on vbn at ss_hot, and hours at ss_cold.
+After reset the filtered lines follow slow changes of the bias, such as a temperature drift, with a time constant of R times C: at least 1.8 s on the ibdac line and 4.3 s on vbn at ss_hot (their MIM capacitors alone, the unit gates add more), and hours at ss_cold.
