@@ -163,7 +163,7 @@ alter vholdc dc = $diode_c
 
 * Each held run starts from its operating point, where the source carries the lines' static
 * conduction, and averages over clocks 2 and 3 (one period of the decisions). The capacitive
-* currents of a held node average to zero in periodic steady state; what the transient leaves of
+* currents of a held node average to zero in periodic steady state. What the transient leaves of
 * them is kept apart from the conduction currents of the devices on the line.
 save all
 + @m.xdac.xmfp.msky130_fd_pr__pfet_01v8[id] @m.xdac.xmfp.msky130_fd_pr__pfet_01v8[ibd]

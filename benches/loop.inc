@@ -9,7 +9,7 @@
 * output flipped in the first step of the edge (runs/decisions.md).
 * Device bypass stays off. It reuses a device's last charges while its voltages move less than
 * the tolerance, and the DAC's filtered bias lines, which only junctions hold, integrated those
-* errors into a drift of 3 to 6 mV over a dc run; a cut of the dc deck took no more CPU without it.
+* errors into a drift of 3 to 6 mV over a dc run. A cut of the dc deck took no more CPU without it.
 .option klu reltol=3e-4 trtol=23
 
 * supply ramp from zero, so no latch or integrator starts from a solved operating point

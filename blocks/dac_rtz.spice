@@ -19,9 +19,9 @@ XMPDC ibdac vbpc vbpcd vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=
 * ngspice's gmin across each junction, have nothing to push against behind the pseudo-resistor.
 * XMBP is NMOS because ibdac sits at 0.64 V at ss_cold, where a PMOS bypass barely conducts.
 * Each bypass keeps its filtered-side junction small, because at 85 C that junction, noiseless in
-* .noise, sets the line's impedance with the pseudo-resistor's own drain (63 to 98 GOhm at ss_hot).
+* .noise, sets the line's impedance with the pseudo-resistor's own drain (45 to 98 GOhm at ss_hot).
 XMFP vbp_filtered ibdac ibdac ibdac sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMBP vbp_filtered release_n ibdac ibdac sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMBP vbp_filtered release_n ibdac ibdac sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCFP vbp_filtered vdda sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=16
 XMFN vbn_filtered vbn vbn vbn sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMBN vbn_filtered release_p vbn vbn sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
@@ -198,9 +198,11 @@ XMI1N_gtz gtz gt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=
 *   release_p was still rising, at 1.13 V, 112 us after rst_n, and at tt it stalled at 0.977 V,
 *   86 mV above vbn, where the lvt bypass of the N line still conducted. Each gate now ramps
 *   through its own RC from rst_n or its complement.
-* - XMBP was W=8. Its drain junction (8.9e-11 S at ss_hot) set the P line at 11.6 GOhm, and
-*   .noise gives junctions no noise: with its 4kTG counted the row read 6.48 uV, not 6.06. At
-*   W=0.42 the line holds 63 GOhm.
+* - XMBP was W=8 L=0.5. Its drain junction (8.9e-11 S at ss_hot) set the P line at 10.4 GOhm,
+*   and .noise gives junctions no noise: with its 4kTG counted the row read 6.49 uV, not 6.06.
+*   At W=0.42 L=0.5 the line held 63 GOhm, but it followed ibdac through about 20 kOhm into
+*   100 pF with the unit gates, and the vref bench's start-up on the DAC current grew from 0.39
+*   to 3.73 us at ff_hot. W=1 L=0.15 holds 45 GOhm and starts in 1.03 us there.
 * - The sink cascode had 63 mV of margin at ff_hot, and the DAC edges take 80 to 100 mV of it.
 *   XRNWD went from l=60 to 52, which moves 30 mV from the units to the cascode.
 * - XMNW sat in triode at ss_cold (-45 mV). XRPWD went from l=353 to 300.

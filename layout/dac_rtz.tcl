@@ -417,7 +417,7 @@ fet xmbc $pfet_lvt 2 0.5 {vbnc release_p vbnc_filtered} vbnc
 # XMBP in an isolated p-well on ibdac
 # The deep n-well keeps 4.5 um from every other n-well, and its ring is tied to vdda.
 set cursor [expr {$cursor + 3.0}]
-fet xmbp sky130::sky130_fd_pr__nfet_01v8_lvt 0.42 0.5 {ibdac release_n vbp_filtered} ibdac
+fet xmbp sky130::sky130_fd_pr__nfet_01v8_lvt 1 0.15 {ibdac release_n vbp_filtered} ibdac
 select cell xmbp
 lassign [box values] x1 y1 x2 y2
 select clear
@@ -425,7 +425,7 @@ box values [grid [expr {$x1 - 1.6}]] [grid [expr {$y1 - 1.6}]] [grid [expr {$x2 
 units internal
 sky130::deep_nwell_draw
 units microns
-riser vdda [grid [expr {($x1 + $x2) / 2.0}]] [expr {$y2 + 1.63}] li
+riser vdda [expr {$x2 + 1.4}] [expr {$y2 + 1.63}] li
 set cursor [expr {$x2 + 6.0}]
 
 mims xcfp 4 4 vbp_filtered vdda
@@ -504,6 +504,6 @@ quit -noprompt
 #   as narrower than 3 um. It is called with internal units.
 # - A snake of three legs put one end at the top, where its riser left a bare li pad (li.6).
 #   Snakes take an even number of legs.
-# - With XMBP at its minimum width, its vbp_filtered lead-out beyond the guard ring met the deep
-#   n-well ring's vdda riser at the ring's right corner. That riser now leaves from the middle of
-#   the ring's top side.
+# - With XMBP narrowed to W = 1, its vbp_filtered lead-out beyond the guard ring met the deep
+#   n-well ring's vdda riser, and the middle of the ring's top side met the ibdac riser. The vdda
+#   riser now leaves the top side 1.4 um right of the device.

@@ -67,7 +67,7 @@ def settled_offset(offsets, conduction):
     if len(offsets) < 2 or np.any(np.diff(offsets) <= 0):
         raise MeasurementError("the held runs need two different voltages or more")
     if conduction[-1] <= conduction[0]:
-        raise MeasurementError("the conduction current does not rise with the line's voltage; a sign is wrong")
+        raise MeasurementError("the conduction current does not rise with the line's voltage, so a sign is wrong")
     below = np.flatnonzero(conduction <= 0)
     above = np.flatnonzero(conduction > 0)
     if len(below) and len(above) and below[-1] + 1 == above[0]:
