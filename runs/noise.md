@@ -24,7 +24,7 @@ From attempt 4 on, the testbench writes every device's density and the script in
 | 4 | pseudo-resistor filters on the ibdac and vbn lines, unit gates as the capacitors | 22.50 | 0.02 | 22.16 | not run |
 | 5 | MIM capacitors on the filtered lines, vbnc filtered, test units always on | 6.21 | 0.03 | 4.85 | not run |
 | 6 | power-up settling: slow reset release, faster bias lines, sink headroom | 6.07 | 0.03 | 4.66 | 213 uA |
-| 7 | minimum bypass junction, RC reset release, sink cascode and vbpc-sink margins; the lines' 4kTG counted (1.23 uV) | 6.72 | 0.03 | 5.34 | 213.5 uA |
+| 7 | smaller bypass junction, RC reset release, sink cascode and vbpc-sink margins, the lines' 4kTG counted (1.34 uV) | 6.74 | 0.03 | 5.34 | 213.5 uA |
 
 | Attempt | Command |
 |---|---|
@@ -32,7 +32,7 @@ From attempt 4 on, the testbench writes every device's density and the script in
 | 4 | `signoff sim build/dacnoise/attempts/a4/attempt.toml noise --corner ss_hot --out build/dacnoise/attempts/a4/run -j 1` |
 | 5 | `signoff sim build/dacnoise/attempts/a5/attempt.toml noise --corner ss_hot --out build/dacnoise/attempts/a5/run -j 1` |
 | 6 | `signoff sim signoff/oromixedloop.toml noise --corner ss_hot --out build/dacnoise/a6_ss_hot -j 1` |
-| 7 | `signoff sim signoff/oromixedloop.toml noise --corner ss_hot --samples 0 --out build/noise_ss_hot -j 1` (commit b7ced1d) |
+| 7 | `signoff sim signoff/oromixedloop.toml noise --corner ss_hot --samples 0 --out build/noise_ss_hot -j 1` (commit 6fec7ba) |
 
 The supply currents of dac_rtz come from an operating point at tt with the DAC steered into nodes held at 0.6 V (scratch runs build/dacnoise/supply/a3 and build/dacnoise/supply/a6, and for attempt 7 build/scratch/runs/sup_tt, against 213.2 uA for attempt 6 in the same deck).
 
@@ -76,22 +76,22 @@ At 85 C a filtered line's impedance is set by drain junctions and by ngspice's g
 
 This attempt also makes the DAC's margins and reset release hold at every corner:
 
-- XMBP is of minimum width (W = 0.42), which holds the ibdac line at 63 GOhm at ss_hot.
+- XMBP is W = 1, L = 0.15, which holds the ibdac line at 45 GOhm at ss_hot. At W = 0.42, L = 0.5 (63 GOhm) the line followed the reference's start-up through about 20 kOhm into 100 pF, and the vref bench's start-up on the DAC current grew from 0.39 to 3.73 us at ff_hot.
 - Each bypass gate ramps through an RC of its own from rst_n, so the release no longer depends on ibdac.
 - XRNWD moves 30 mV of the sinks' headroom from the units to the cascode, which then stays saturated through the DAC edges at every corner.
 - XRPWD raises vbpc, so that the vbpc sink XMNW is saturated at ss_cold.
 
-The last two cost noise. With less Vds on the units, more of the sink cascode's own noise (1.30 to 2.20 uV) and of the vbpc branch (XMNW, its resistor, XRPWD and XMPWD together, 0.45 to 2.22 uV) reaches the output, and the DAC's share rose from 4.66 to 5.34 uV. The lines' share fell from 2.33 to 1.23 uV, and the row reads 6.72 uV at ss_hot.
+The last two cost noise. With less Vds on the units, more of the sink cascode's own noise (1.30 to 2.20 uV) and of the vbpc branch (XMNW, its resistor, XRPWD and XMPWD together, 0.45 to 2.22 uV) reaches the output, and the DAC's share rose from 4.66 to 5.34 uV. The lines' share fell from 2.33 to 1.34 uV, and the row reads 6.74 uV at ss_hot.
 
 ## Where the row stands
 
-The row is met with attempt 7: 6.72 uV at ss_hot against 8 uV on the schematic (commit b7ced1d), and 6.72 uV with both drawn cells simulated from their extraction (`signoff sim signoff/core.toml noise --corner ss_hot --samples 0 --out build/core_noise_ss_hot -j 1` on commit c3b6d2f, after `signoff run signoff/core.toml --only drc,lvs,pex` passed). The stretch goal of 5 uV is missed at ss_hot. What remains is mostly the units' own noise, OTA1 and Rs, which only more degeneration voltage or current would lower. The shares at each corner come from `signoff sim signoff/oromixedloop.toml noise --corner CORNER --samples 0 --out build/noise_CORNER -j 1` on commit b7ced1d, with every block on its schematic.
+The row is met with attempt 7: 6.74 uV at ss_hot against 8 uV on the schematic, and EXTRACTED uV with both drawn cells simulated from their extraction (`signoff sim signoff/core.toml noise --corner ss_hot --samples 0 --out build/core_noise_ss_hot -j 1`, after `signoff run signoff/core.toml --only drc,lvs,pex` passed), both on commit 6fec7ba. The stretch goal of 5 uV is missed at ss_hot. What remains is mostly the units' own noise, OTA1 and Rs, which only more degeneration voltage or current would lower. The shares at each corner come from `signoff sim signoff/oromixedloop.toml noise --corner CORNER --samples 0 --out build/noise_CORNER -j 1` on commit 6fec7ba, with every block on its schematic.
 
 | Share (uV) | ss_hot | tt | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| noise_uv | 6.72 | 5.79 | 5.54 | 5.22 | 7.00 |
+| noise_uv | 6.74 | 5.79 | 5.54 | 5.22 | 7.03 |
 | noise_dac_uv | 5.34 | 4.63 | 4.41 | 4.20 | 5.70 |
-| noise_lines_uv | 1.23 | 0.49 | 0.44 | 0.50 | 1.51 |
+| noise_lines_uv | 1.34 | 0.49 | 0.44 | 0.50 | 1.62 |
 | noise_ota_uv | 2.73 | 2.54 | 2.44 | 2.35 | 2.90 |
 | noise_rs_uv | 2.71 | 2.30 | 2.22 | 1.94 | 2.37 |
 | noise_source_uv | 0.44 | 0.41 | 0.37 | 0.37 | 0.44 |
@@ -99,7 +99,7 @@ The row is met with attempt 7: 6.72 uV at ss_hot against 8 uV on the schematic (
 
 At tt and at the cold corners gmin alone (1 pS across each junction) sets the lines at about 500 GOhm, so noise_lines_uv counts there a conductance that silicon lacks, and errs high.
 
-The lines testbench prints the DAC's saturation margins (Vds - Vdsat, mV) at its operating point, with the DAC dumped into vcm, from the devices' own parameters on the schematic, and the sink cascode's least margin over the DAC edges with the first integrator's virtual grounds (`signoff sim signoff/oromixedloop.toml lines --corner CORNER --samples 0 --out build/lines_CORNER -j 1`, commit b7ced1d).
+The lines testbench prints the DAC's saturation margins (Vds - Vdsat, mV) at its operating point, with the DAC dumped into vcm, from the devices' own parameters on the schematic, and the sink cascode's least margin over the DAC edges with the first integrator's virtual grounds (`signoff sim signoff/oromixedloop.toml lines --corner CORNER --samples 0 --out build/lines_CORNER -j 1`, commit 6fec7ba).
 
 | Margin (mV) | ss_hot | tt | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -112,12 +112,12 @@ The lines testbench prints the DAC's saturation margins (Vds - Vdsat, mV) at its
 
 In attempt 6 the sink cascode had 63 mV of margin at ff_hot, less than the 80 to 100 mV that the DAC edges take from it, and XMNW sat in triode at ss_cold (-45 mV). The noise testbench prints the Vds of the same devices from their nets, because the extracted netlist renumbers its devices, and fails only on a Vds of zero or below.
 
-The whole loop still converts with this DAC. The dc bench on commit c3b6d2f (`signoff sim signoff/oromixedloop.toml dc --corner CORNER --samples 0 --at vicm=0.6 --out build/dc_CORNER -j 1`) gives a ones density of 0.6211 at tt and 0.6250 at ff_hot, with no decision against the adder's sign and no DOUT glitch. Over the counted clocks vbp_filtered, vbn_filtered and vbnc_filtered drift by -0.0008, 0.020 and 0.152 mV at tt and by -0.0004, 0.006 and 0.061 mV at ff_hot.
+The whole loop still converts with this DAC. The dc bench on commit c3b6d2f, which had XMBP at W = 0.42, L = 0.5, (`signoff sim signoff/oromixedloop.toml dc --corner CORNER --samples 0 --at vicm=0.6 --out build/dc_CORNER -j 1`) gives a ones density of 0.6211 at tt and 0.6250 at ff_hot, with no decision against the adder's sign and no DOUT glitch. Over the counted clocks vbp_filtered, vbn_filtered and vbnc_filtered drift by -0.0008, 0.020 and 0.152 mV at tt and by -0.0004, 0.006 and 0.061 mV at ff_hot.
 
 ## Leakage, gmin and the pseudo-resistors
 
 ngspice's BSIM4 puts gmin (1 pS by default) across every drain and source junction, as a real current gmin times the junction voltage in DC and transient and as a noiseless conductance in `.noise`. Behind 37 GOhm a filtered node with one junction biased at 0.8 V would sit 30 mV off in the simulation, a shift that silicon would not show, and the modelled junction leakage of a minimum NMOS drain at 85 C (0.3 pA at 0.8 V in a scratch operating point) would shift it by 10 mV more. The design therefore puts every device on a filtered line in a well tied to that line's diode node, so that no junction there carries a bias, and the testbench prints each line's offset from its diode node. The script fails if one exceeds 300 uV. In attempt 6 the offsets are 2 uV or less at every corner, and in attempt 7 8 uV or less (vbnc_filtered at ff_hot).
 
-The drain junctions and gmin, not the pseudo-resistors' channels, set each line's impedance. The figures above (37 GOhm at ss_hot, 214 TOhm at ss_cold) were the channels of the lvt pseudo-resistors of attempts 4 and 5. The regular-VT devices that replaced them have a channel of about 330 TOhm at ss_hot (gds 3e-15 S); their own drain junction (7.4 pS at 85 C) and the bypass's hold the lines at 63 to 98 GOhm at ss_hot in attempt 7, and at tt and the cold corners gmin alone leaves about 500 GOhm. An earlier version of this record said that the capped value only let more of the diode's noise through, so that the figures erred high. That was wrong. The junctions and gmin that set the impedance carry no noise in `.noise`, so their own 4kTG was missing and the figures erred low: attempt 6 reads 6.49 uV at ss_hot with it, not 6.06. The script adds it from attempt 7 on. The kit models no gate tunnelling, so leakage into the unit gates is not simulated. A line shifts by 0.3 mV for every 3 to 5 pA of leakage at ss_hot.
+The drain junctions and gmin, not the pseudo-resistors' channels, set each line's impedance. The figures above (37 GOhm at ss_hot, 214 TOhm at ss_cold) were the channels of the lvt pseudo-resistors of attempts 4 and 5. The regular-VT devices that replaced them have a channel of about 330 TOhm at ss_hot (gds 3e-15 S); their own drain junction (7.4 pS at 85 C) and the bypass's hold the lines at 45 to 98 GOhm at ss_hot in attempt 7, and at tt and the cold corners gmin alone leaves about 500 GOhm. An earlier version of this record said that the capped value only let more of the diode's noise through, so that the figures erred high. That was wrong. The junctions and gmin that set the impedance carry no noise in `.noise`, so their own 4kTG was missing and the figures erred low: attempt 6 reads 6.49 uV at ss_hot with it, not 6.06. The script adds it from attempt 7 on. The kit models no gate tunnelling, so leakage into the unit gates is not simulated. A line shifts by 0.3 mV for every 3 to 5 pA of leakage at ss_hot.
 
 After reset the filtered lines follow slow changes of the bias, such as a temperature drift, with a time constant of R times C: at least 1.8 s on the ibdac line and 4.3 s on vbn at ss_hot (their MIM capacitors alone, the unit gates add more), and hours at ss_cold.
