@@ -85,7 +85,7 @@ The last two cost noise. With less Vds on the units, more of the sink cascode's 
 
 ## Where the row stands
 
-The row is met with attempt 7: 6.74 uV at ss_hot against 8 uV on the schematic, and EXTRACTED uV with both drawn cells simulated from their extraction (`signoff sim signoff/core.toml noise --corner ss_hot --samples 0 --out build/core_noise_ss_hot -j 1`, after `signoff run signoff/core.toml --only drc,lvs,pex` passed), both on commit 6fec7ba. The stretch goal of 5 uV is missed at ss_hot. What remains is mostly the units' own noise, OTA1 and Rs, which only more degeneration voltage or current would lower. The shares at each corner come from `signoff sim signoff/oromixedloop.toml noise --corner CORNER --samples 0 --out build/noise_CORNER -j 1` on commit 6fec7ba, with every block on its schematic.
+The row is met with attempt 7: 6.74 uV at ss_hot against 8 uV on the schematic, and 6.74 uV with both drawn cells simulated from their extraction (`signoff sim signoff/core.toml noise --corner ss_hot --samples 0 --out build/core_noise_ss_hot -j 1`, after `signoff run signoff/core.toml --only drc,lvs,pex` passed), both on commit 6fec7ba. The stretch goal of 5 uV is missed at ss_hot. What remains is mostly the units' own noise, OTA1 and Rs, which only more degeneration voltage or current would lower. The shares at each corner come from `signoff sim signoff/oromixedloop.toml noise --corner CORNER --samples 0 --out build/noise_CORNER -j 1` on commit 6fec7ba, with every block on its schematic.
 
 | Share (uV) | ss_hot | tt | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
