@@ -95,17 +95,20 @@ and reuses its last currents and charges. A line held only by junctions (about
 the reference, the DAC, the clock block and both integrators at tt, with the
 lines floating after the release: over 10 us vbn_filtered moved 0.55 mV with
 device bypass at reltol 3e-4, 0.31 mV with device bypass at reltol 1e-4, and
-32 uV without it, at reltol 3e-4 as at 1e-5. Those 32 uV are the end of the
-release ramp. The loop decks now run without device bypass, which cost no CPU
-in a 30 us cut of the dc deck at tt (194 s against 202 s with it).
+32 uV without it, at reltol 3e-4 as at 1e-5 (scratch runs
+build/scratch/runs/fr*_tt, with the RC release of commit b7ced1d). Those
+32 uV are the end of the release ramp. The loop decks now run without device bypass, which cost no CPU
+in a 30 us cut of the dc deck at tt (194 s against 202 s with it, two runs
+side by side on commit fe2c843, build/scratch/dcxnb_tt and dcxb_tt).
 
 The release was the second cause. Its ramps ran from ibdac through weak lvt
 copies, so at ff_hot, with ibdac at 0.945 V, release_p was still rising (1.13 V)
 112 us after rst_n, and at tt it stalled at 0.98 V, only 86 mV above vbn, where
-the N line's lvt bypass still conducted. Each bypass gate now ramps through an
+the N line's lvt bypass still conducted (dc deck with the DAC's bias nodes
+saved, commit fe2c843, build/scratch/dcx_tt and dcx_ffhot). Each bypass gate now ramps through an
 RC of its own from rst_n (0.95 MOhm and 3.6 pF at tt), and both gates are
 within 0.2 V of their rails 6.0 to 9.5 us after rst_n at the five corners
-(lines bench), before the loop benches start counting 17 us after it.
+(lines bench, commit 6fec7ba), before the loop benches start counting 17 us after it.
 
 Pumping needs a conduction path that rectifies, because a charge-conserving
 device model returns every charge each period. The lines bench holds each
