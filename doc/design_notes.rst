@@ -134,18 +134,19 @@ set by drain junctions, the bypass's and the pseudo-resistor's own, whose
 channel at zero gate drive is far weaker. Junctions carry no noise in
 ``.noise``, nor does ngspice's gmin. With XMBP at W = 8 the P line was
 10.4 GOhm at ss_hot, and with its 4kTG counted the noise row read 6.49 uV, not
-6.06. XMBP is now W = 1, L = 0.15, which holds the line at 45 GOhm. At
+6.06 (the DAC of commit fe2c843 in the current noise bench,
+build/scratch/noise_old_ss_hot). XMBP is now W = 1, L = 0.15, which holds the line at 45 GOhm. At
 W = 0.42, L = 0.5 the line followed the reference's start-up too slowly (3.7 us
 to 1 % in the vref bench at ff_hot). The noise bench injects a current into
 each line, reads its conductance and its gain to the DAC's output, and adds
-4kTG as its own share (noise_lines_uv, 1.34 uV at ss_hot). At the cold corners
+4kTG as its own share (noise_lines_uv, 1.34 uV at ss_hot on commit 6fec7ba). At the cold corners
 gmin alone sets the lines at about 500 GOhm, so there that share counts a
 conductance that silicon lacks, and errs high.
 
 **Sink cascode on the DAC edges, and XMNW at ss_cold.** At ff_hot the sink
 cascode had 63 mV over Vdsat, and the DAC edges take 80 to 100 mV of it. A
 shorter XRNWD moves 30 mV from the units to the cascode, which keeps 14 to
-65 mV on the edges over the five corners (lines bench). XMNW, the vbpc sink,
+65 mV on the edges over the five corners (lines bench, commit 6fec7ba). XMNW, the vbpc sink,
 sat in triode at ss_cold (-45 mV). A shorter XRPWD raises vbpc and leaves it
 15 mV. Both cost noise: with less Vds on the units, more of the cascodes'
 noise and of vbpc's reaches the output, and the DAC's share of the noise row
