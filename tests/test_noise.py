@@ -147,7 +147,7 @@ def test_input_switches_have_a_share_of_their_own(instance):
     total = np.sqrt(table["onoise_spectrum"] ** 2 + switch**2)
     table["inoise_spectrum"] = table["inoise_spectrum"] * total / table["onoise_spectrum"]
     table["onoise_spectrum"] = total
-    result = noise.input_referred(dict(OPERATING_POINT), table, dac_table(), 40e3)
+    result = noise.input_referred(dict(OPERATING_POINT), table, dac_table(), 40e3, line_tables(), TEMPERATURE)
     assert result["noise_switch_uv"] == pytest.approx(figures()["noise_rs_uv"] / 20, rel=1e-6)
     assert result["noise_rs_uv"] == pytest.approx(figures()["noise_rs_uv"], rel=1e-9)
     assert result["noise_ota_uv"] == pytest.approx(figures()["noise_ota_uv"], rel=1e-9)
