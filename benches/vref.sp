@@ -80,6 +80,16 @@ end
 let pullup_margin_mv = 1000*(@m.xref.xmbp.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xref.xmbp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 print pullup_margin_mv
 
+* reference amplifier, Vsd - Vdsat of the pair (worse side) and of its tail
+let pair1_margin = @m.xref.xma1.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xref.xma1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let pair2_margin = @m.xref.xma2.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xref.xma2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let ref_pair_margin_mv = 1000*pair1_margin
+if pair2_margin < pair1_margin
+  let ref_pair_margin_mv = 1000*pair2_margin
+end
+let ref_tail_margin_mv = 1000*(@m.xref.xmt.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xref.xmt.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+print ref_pair_margin_mv ref_tail_margin_mv
+
 * vcm buffer loop gain, idle and with 150 uA out of and into vcm
 * T = (Tv Ti - 1)/(Tv + Ti + 2) from the voltage and the current injection
 
@@ -175,8 +185,9 @@ let idac_source_ua = 1e6*idac_source
 let idac_sink_ua = 1e6*idac_sink
 let ivdda_ua = -1e6*idda
 let vref_err_mv = 1000*(vrref - 0.5)
+let vref_err_abs_mv = abs(vref_err_mv)
 let tail_vsd_v = vdda_end - vatail
-print idac_source_ua idac_sink_ua ivdda_ua vcm_v vmid_v vref_err_mv tail_vsd_v
+print idac_source_ua idac_sink_ua ivdda_ua vcm_v vmid_v vref_err_mv vref_err_abs_mv tail_vsd_v
 
 * The operating point's currents go along as columns: start-up must end where they are.
 set wr_singlescale

@@ -8,23 +8,22 @@ Rtie rref_b vss sky130_fd_pr__res_generic_m1 w=4 l=20
 * W=400 L=4 in weak inversion: gm for thermal noise, area for flicker
 XMA1 da1 rref_a atail vdda sky130_fd_pr__pfet_01v8_lvt w=400 l=4 ad=116 as=116 pd=800.58 ps=800.58 nf=1
 XMA2 pgate vref atail vdda sky130_fd_pr__pfet_01v8_lvt w=400 l=4 ad=116 as=116 pd=800.58 ps=800.58 nf=1
-* lvt loads leave room for 19 kOhm (0.3 V) of degeneration, which sets their share of the noise
-XMA3 da1 da1 sa3 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=16 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1
-XRA3 sa3 vss vss sky130_fd_pr__res_high_po_0p69 l=39
-XMA4 pgate da1 sa4 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=16 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1
-XRA4 sa4 vss vss sky130_fd_pr__res_high_po_0p69 l=39
+* lvt loads over 10 kOhm (0.11 V) of degeneration, wide and long for their flicker
+XMA3 da1 da1 sa3 vss sky130_fd_pr__nfet_01v8_lvt w=80 l=16 ad=23.2 as=23.2 pd=160.58 ps=160.58 nf=1
+XRA3 sa3 vss vss sky130_fd_pr__res_high_po_0p69 l=20
+XMA4 pgate da1 sa4 vss sky130_fd_pr__nfet_01v8_lvt w=80 l=16 ad=23.2 as=23.2 pd=160.58 ps=160.58 nf=1
+XRA4 sa4 vss vss sky130_fd_pr__res_high_po_0p69 l=20
 * tail 21 uA, 11 times the bias diode, undegenerated for headroom at ss_cold
 XMT atail vbpb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=132 l=6 ad=38.28 as=38.28 pd=264.58 ps=264.58 nf=1
-* dominant pole, with a zero from XRZ (4 kOhm) against the pole of the ngate node
+* Miller compensation across the pass devices, XRZ (4 kOhm) for a left-half-plane zero
 XCC pgate zc sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XRZ zc vdda vss sky130_fd_pr__res_high_po_0p35 l=4
+XRZ zc ngate vss sky130_fd_pr__res_high_po_0p35 l=4
 
 * pass devices, two PMOS units of Iref/2 into the NMOS diode
-* 4.8 kOhm (0.3 V) lowers pgate into the amplifier's output range
-XMP0A ngate pgate sp0a vdda sky130_fd_pr__pfet_01v8_lvt w=84 l=2 ad=24.36 as=24.36 pd=168.58 ps=168.58 nf=1
-XRP0A vdda sp0a vss sky130_fd_pr__res_high_po_0p69 l=9.35
-XMP0B ngate pgate sp0b vdda sky130_fd_pr__pfet_01v8_lvt w=84 l=2 ad=24.36 as=24.36 pd=168.58 ps=168.58 nf=1
-XRP0B vdda sp0b vss sky130_fd_pr__res_high_po_0p69 l=9.35
+* Regular-VT rather than lvt: the higher threshold places pgate in the amplifier's output range
+* with no source resistor, and leaves the pass devices 0.3 V of saturation margin or more.
+XMP0A ngate pgate vdda vdda sky130_fd_pr__pfet_01v8 w=168 l=2 ad=48.72 as=48.72 pd=336.58 ps=336.58 nf=1
+XMP0B ngate pgate vdda vdda sky130_fd_pr__pfet_01v8 w=168 l=2 ad=48.72 as=48.72 pd=336.58 ps=336.58 nf=1
 
 * NMOS diode in series with Rref, four units of Iref/4 with their sources on rref_a
 * Iref flows through it, so the bias sinks need no copy branch of their own.
