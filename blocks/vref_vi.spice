@@ -21,7 +21,7 @@ XRZ zc ngate vss sky130_fd_pr__res_high_po_0p35 l=4
 
 * pass devices, two PMOS units of Iref/2 into the NMOS diode
 * Regular-VT rather than lvt: the higher threshold places pgate in the amplifier's output range
-* with no source resistor, and leaves the pass devices 0.3 V of saturation margin or more.
+* with no source resistor, and leaves the pass devices 0.4 V of saturation margin or more.
 XMP0A ngate pgate vdda vdda sky130_fd_pr__pfet_01v8 w=168 l=2 ad=48.72 as=48.72 pd=336.58 ps=336.58 nf=1
 XMP0B ngate pgate vdda vdda sky130_fd_pr__pfet_01v8 w=168 l=2 ad=48.72 as=48.72 pd=336.58 ps=336.58 nf=1
 
@@ -158,3 +158,21 @@ XCM vmid vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 *   changed with the load. Doubling the error amplifier's current gave 5.71 mV with an untrimmed
 *   offset of -8 mV (ff, 1.7 V, 85 C, passives low, commit 3af9507). XMBP is now W=64 L=8 on a diode of its own (XMBU, fed by XMNU), and XMPO and
 *   XMD3 are L=1, which lifts gp 60 mV further from vdda at fs_hot_low.
+* - At fs_hot_low (fs, 1.7 V, 85 C, passives low) the pair XMA1 had 62 mV across it against
+*   115 mV of Vdsat, and rref_a sat 20.7 mV low (an operating point outside the benches, commit
+*   96cdafd). The fast lvt pair placed atail at 0.93 V while the loads held da1 at 0.87 V and the
+*   lvt pass devices held pgate at 0.83 V. The loads are now W=80 L=16 over 10 kOhm rather than
+*   W=40 over 19 kOhm, which lowers da1 by 0.18 V there, and the pair keeps 132 mV of margin (vref
+*   bench, fs_hot_low, commit 90469ff).
+* - With lvt pass devices the level shift of their source resistors came out of their own Vsd, so
+*   pgate could not move lower without putting them in triode. Once the pair was saturated at
+*   fs_hot_low, rref_a rose to 0.5 V and left them -23 mV of margin there, and XMA2 had 30 mV.
+*   Regular-VT pass devices without resistors leave XMA2 180 mV there and keep 0.4 V of margin
+*   themselves at every corner.
+* - Without the resistors the pass devices' gm rose about fourfold. With XCC to vdda the loop gain
+*   above the XRZ zero then crossed 0 dB at 3 to 5 MHz with 43 to 52 degrees of phase margin, and
+*   the vref step overshot 21 % at ss_cold and 29 % at ff_cold (vref bench, commit 90469ff with
+*   XRZ returned to vdda). XCC and XRZ now compensate across the pass devices from pgate to ngate,
+*   which sets the crossover by the pair's gm: 0.66 to 1.36 MHz with 88 degrees or more at the five
+*   corners and the crossings, from a loop-gain probe on the pair's sense gate outside the benches
+*   (commit 90469ff), and no overshoot on the vref bench.

@@ -224,6 +224,18 @@ reached the unit gates. They are now regular-VT PMOS of the same size, in the
 drawn cell too: about 150 GOhm at 85 C at either process, set by the drain
 junction, and the row reads 6.03 uV at that crossing and 6.06 uV at ss_hot.
 
+**Reference pair in triode at fs, 1.7 V, 85 C.** At the crossing fs_hot_low
+the reference amplifier's lvt pair placed its tail at 0.93 V while the NMOS
+loads held one drain at 0.87 V and the lvt pass devices held the output at
+0.83 V. The pair had 62 mV across it against 115 mV of Vdsat, and rref_a sat
+20.7 mV low, so the DAC current was 4 % low. The loads are now wider and less
+degenerated, and the pass devices are regular-VT PMOS with no source
+resistors, whose threshold does the level shift that the resistors did. Their
+higher gm called for Miller compensation from the amplifier's output to the
+pass devices' drains. The vref bench prints the pair's and the tail's margins
+and the reference error, which rows hold to at least 50 mV and at most 5 mV.
+At fs_hot_low it reads 132 mV, 531 mV and 0.68 mV (commit 90469ff).
+
 **Swings from a loose time step.** With reltol 2e-3 and a 20 ns step ceiling
 the dc run's lowest output read 29.5 % against 38.8 % with reltol 1e-4 and
 2 ns, in three runs of the dc deck at tt on one copy of the blocks. The
