@@ -248,3 +248,98 @@ of the same run without a row:
 - ota2_cm is 15.05 mV at ff_hot and 13.32 mV at fs_cold. The rest of that error is the
   folded OTA's mirror balance, which moves with the PMOS mirrors' Vsd.
 - The loop benches and the mismatch samples were not run at any crossing.
+
+## Fourth run, with the reference amplifier mended for fs_hot_low
+
+The reference amplifier of vref_vi (lvt PMOS pair at 0.5 V) had left saturation at fs_hot_low,
+as "Open after the third run" records. Its design notes give the cause and the fix, in short:
+
+| Device | Before | Now |
+|---|---|---|
+| XMA3, XMA4 (loads) | W=40 L=16 over 19 kOhm | W=80 L=16 over 10 kOhm |
+| XMP0A, XMP0B (pass devices) | lvt, W=84 L=2, 4.8 kOhm source resistors | regular-VT, W=168 L=2, no resistors |
+| XCC, XRZ (compensation) | 20 pF and 4 kOhm from pgate to vdda | the same from pgate to ngate (Miller) |
+
+The vref bench now prints the pair's and the tail's saturation margins (Vds - Vdsat from the
+kit's model at the operating point, the pair's worse side) and the magnitude of the reference
+error, vref_err_abs_mv. Three rows hold them in the sign-off configuration and in
+`runs/crossings.toml`: vref_pair_margin and vref_tail_margin at 50 mV or more, the bound of the
+OTA1 rows, and vref_error at 5 mV or less, which is 1 % of full scale since the DAC current
+follows the error one for one.
+
+`make crossings` ran on 2026-12-21 from 23:29 to 23:50 UTC on commit c6c27f1, with no other
+change in the tree: 42 min of CPU (2,514 s, user and system time of the make command and its
+children) and 21 min of wall time at -j 2, on the machine shared with other simulations. Every
+run completed, and the command exited 0.
+
+| Row | Limit | ss_cold_rclow | ss_hot_rclow | ff_hot | fs_hot_low | ff_cold_rchigh | fs_cold | sf_cold |
+|---|---|---|---|---|---|---|---|---|
+| noise (uV) | at most 8 | 4.883 | 5.585 | 5.556 | 5.616 | 5.163 | 5.216 | 5.195 |
+| noise_stretch (uV) | at most 5, stretch | 4.883 | **5.585** | **5.556** | **5.616** | **5.163** | **5.216** | **5.195** |
+| ota1_pm (deg) | at least 55 | 73.70 | 68.39 | 68.41 | 67.99 | 84.38 | 83.89 | 84.84 |
+| ota1_cm_overshoot (%) | at most 15 | 0.088 | 0.119 | 0.106 | 0.105 | 0.204 | 0.209 | 0.235 |
+| ota1_pair_margin (mV) | at least 50 | 545.8 | 402.1 | 284.9 | 189.9 | 480.9 | 354.3 | 654.6 |
+| ota1_tail1_margin (mV) | at least 50 | 94.4 | 190.3 | 303.0 | 336.5 | 415.0 | 283.7 | 98.2 |
+| ota1_tail2_margin (mV) | at least 50 | 74.4 | 63.8 | 75.5 | 68.0 | 85.4 | 77.7 | 79.9 |
+| ota1_gain_crossing (dB) | at least 69.9 | 76.07 | 75.45 | 74.58 | 72.22 | 76.24 | 75.69 | 75.67 |
+| settle (ns) | at most 150 | 26.11 | 30.69 | 32.27 | 31.47 | 43.48 | 43.34 | 43.82 |
+| ota2_overshoot (%) | at most 15 | 2.5e-5 | 1.9e-4 | 1.2e-5 | 2.2e-4 | 1.2e-4 | 1.1e-4 | 2.9e-5 |
+| ota2_cm (mV) | at most 20 | 12.53 | 1.19 | 14.49 | 6.98 | 2.84 | 13.64 | 7.22 |
+| vref_startup (us) | at most 10 | 4.59 | 3.55 | 2.34 | 1.10 | 4.42 | 4.96 | 7.18 |
+| vref_overshoot (%) | at most 15 | 3.6e-6 | 4.0e-7 | 2.0e-7 | 2.0e-7 | 1.0e-7 | 2.0e-7 | 1.0e-6 |
+| vcm_load (mV) | at most 5 | 2.56 | 3.08 | 3.16 | 3.64 | 2.67 | 2.77 | 2.87 |
+| vcm_buffer_pm (deg) | at least 60 | 67.52 | 68.15 | 70.93 | 70.50 | 72.80 | 71.36 | 69.86 |
+| timing_decision (ns) | at least 0.3 | 1.432 | 1.814 | 1.433 | 1.353 | 1.114 | 0.900 | 1.855 |
+| timing_dout (ns) | at least 0.3 | 0.778 | 0.761 | 0.592 | 0.643 | 0.445 | 0.626 | 0.760 |
+| timing_nonoverlap (ns) | at least 0.3 | 1.451 | 1.369 | 0.998 | 1.097 | 0.734 | 1.082 | 1.386 |
+| timing_bottom_plate (ns) | at least 0.3 | 0.775 | 0.763 | 0.576 | 0.630 | 0.452 | 0.605 | 0.715 |
+| vref_pair_margin (mV) | at least 50 | 466.9 | 334.5 | 228.9 | 132.1 | 393.4 | 278.8 | 570.4 |
+| vref_tail_margin (mV) | at least 50 | 270.6 | 379.1 | 494.3 | 531.4 | 587.3 | 458.9 | 264.6 |
+| vref_error (mV) | at most 5 | 1.603 | 0.565 | 0.242 | 0.680 | 0.078 | 1.252 | 1.331 |
+
+Every row is met but the noise stretch goal, which is missed at every crossing but
+ss_cold_rclow, as in the third run. At fs_hot_low the reference now forces 0.49932 V
+(-0.68 mV against -20.71 mV in the third run), so the DAC current (70.95 uA there) no longer
+loses 4 %, and vcm reads 0.6021 V. The OTA1 rows moved slightly at that corner because the
+integrator's bias follows Iref, for example the DC gain from 72.32 to 72.22 dB. vref_startup
+grew at five crossings, most at ff_hot (0.39 to 2.34 us) and sf_cold (6.73 to 7.18 us). Its
+cause was not looked into. We suspect the Miller capacitor, which the loop must now charge
+through the tail while the tail's own bias is still starting. Figures of the same run without
+a row:
+
+| Figure | ss_cold_rclow | ss_hot_rclow | ff_hot | fs_hot_low | ff_cold_rchigh | fs_cold | sf_cold |
+|---|---|---|---|---|---|---|---|
+| vcm at idle, vref.vcm_v (V) | 0.5970 | 0.5991 | 0.6008 | 0.6021 | 0.6047 | 0.6018 | 0.5974 |
+| signed reference error, vref.vref_err_mv (mV) | -1.60 | -0.56 | -0.24 | -0.68 | +0.08 | -1.25 | -1.33 |
+| vref_vi supply current, vref.ivdda_ua (uA) | 200.5 | 191.6 | 190.0 | 191.2 | 150.5 | 150.2 | 149.4 |
+| reference's noise share, noise.noise_ref_uv (uV) | 0.017 | 0.046 | 0.036 | 0.040 | 0.014 | 0.013 | 0.014 |
+
+At the five sign-off corners the vref and noise benches were run one corner at a time on
+commit 90469ff, whose circuit is that of c6c27f1:
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| vref_pair_margin (mV) | 378.9 | 480.2 | 351.3 | 392.7 | 228.9 |
+| vref_tail_margin (mV) | 480.8 | 302.1 | 418.3 | 553.2 | 494.3 |
+| vref_error (mV) | 0.274 | 1.423 | 0.249 | 0.168 | 0.242 |
+| vref_startup (us) | 4.01 | 6.75 | 5.42 | 2.58 | 2.34 |
+| vref_overshoot (%) | 2.0e-7 | 1.5e-6 | 2.0e-7 | 1.0e-7 | 2.0e-7 |
+| vcm_load (mV) | 2.89 | 2.86 | 3.41 | 2.39 | 3.16 |
+| vcm_buffer_pm (deg) | 70.91 | 68.99 | 69.47 | 71.22 | 70.93 |
+| vref_vi supply current (uA) | 168.2 | 150.4 | 143.8 | 200.4 | 190.0 |
+| noise (uV) | 5.393 | 5.233 | 6.074 | 4.828 | 5.556 |
+
+The noise row reads 6.074 uV at ss_hot against 6.075 before the change, and the reference's
+share of it stays at 0.026 uV. vref_startup at ss_cold is 6.75 us against 6.44 us before.
+
+## Open after the fourth run
+
+- vref_vi draws 168.2 uA at tt (vref bench, commit 90469ff) against its budget of 145 uA. Iref
+  (125 uA at tt) flows from vdda, so only 43 uA of the rest can be cut. The change did not move
+  the figure, and no reduction was tried.
+- The reference amplifier's input-referred density at ss_hot, from a .noise deck outside the
+  benches with the reference alone on its Rref (commit 90469ff), is 17.4 nV/rtHz at 10 kHz and
+  42 nV/rtHz at 100 Hz, against 16.0 and 42 before. The pair gives most of it (9.7 nV/rtHz a
+  side at 10 kHz). The DAC's gate filters keep it out of the noise row, as the share above shows.
+- The loop benches and the mismatch samples were not run at any crossing, and the new rows were
+  not run with mismatch.
