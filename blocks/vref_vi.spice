@@ -8,23 +8,22 @@ Rtie rref_b vss sky130_fd_pr__res_generic_m1 w=4 l=20
 * W=400 L=4 in weak inversion: gm for thermal noise, area for flicker
 XMA1 da1 rref_a atail vdda sky130_fd_pr__pfet_01v8_lvt w=400 l=4 ad=116 as=116 pd=800.58 ps=800.58 nf=1
 XMA2 pgate vref atail vdda sky130_fd_pr__pfet_01v8_lvt w=400 l=4 ad=116 as=116 pd=800.58 ps=800.58 nf=1
-* lvt loads leave room for 19 kOhm (0.3 V) of degeneration, which sets their share of the noise
-XMA3 da1 da1 sa3 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=16 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1
-XRA3 sa3 vss vss sky130_fd_pr__res_high_po_0p69 l=39
-XMA4 pgate da1 sa4 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=16 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1
-XRA4 sa4 vss vss sky130_fd_pr__res_high_po_0p69 l=39
+* lvt loads over 10 kOhm (0.11 V) of degeneration, wide and long for their flicker
+XMA3 da1 da1 sa3 vss sky130_fd_pr__nfet_01v8_lvt w=80 l=16 ad=23.2 as=23.2 pd=160.58 ps=160.58 nf=1
+XRA3 sa3 vss vss sky130_fd_pr__res_high_po_0p69 l=20
+XMA4 pgate da1 sa4 vss sky130_fd_pr__nfet_01v8_lvt w=80 l=16 ad=23.2 as=23.2 pd=160.58 ps=160.58 nf=1
+XRA4 sa4 vss vss sky130_fd_pr__res_high_po_0p69 l=20
 * tail 21 uA, 11 times the bias diode, undegenerated for headroom at ss_cold
 XMT atail vbpb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=132 l=6 ad=38.28 as=38.28 pd=264.58 ps=264.58 nf=1
-* dominant pole, with a zero from XRZ (4 kOhm) against the pole of the ngate node
+* Miller compensation across the pass devices, XRZ (4 kOhm) for a left-half-plane zero
 XCC pgate zc sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XRZ zc vdda vss sky130_fd_pr__res_high_po_0p35 l=4
+XRZ zc ngate vss sky130_fd_pr__res_high_po_0p35 l=4
 
 * pass devices, two PMOS units of Iref/2 into the NMOS diode
-* 4.8 kOhm (0.3 V) lowers pgate into the amplifier's output range
-XMP0A ngate pgate sp0a vdda sky130_fd_pr__pfet_01v8_lvt w=84 l=2 ad=24.36 as=24.36 pd=168.58 ps=168.58 nf=1
-XRP0A vdda sp0a vss sky130_fd_pr__res_high_po_0p69 l=9.35
-XMP0B ngate pgate sp0b vdda sky130_fd_pr__pfet_01v8_lvt w=84 l=2 ad=24.36 as=24.36 pd=168.58 ps=168.58 nf=1
-XRP0B vdda sp0b vss sky130_fd_pr__res_high_po_0p69 l=9.35
+* Regular-VT rather than lvt: the higher threshold places pgate in the amplifier's output range
+* with no source resistor, and leaves the pass devices 0.4 V of saturation margin or more.
+XMP0A ngate pgate vdda vdda sky130_fd_pr__pfet_01v8 w=168 l=2 ad=48.72 as=48.72 pd=336.58 ps=336.58 nf=1
+XMP0B ngate pgate vdda vdda sky130_fd_pr__pfet_01v8 w=168 l=2 ad=48.72 as=48.72 pd=336.58 ps=336.58 nf=1
 
 * NMOS diode in series with Rref, four units of Iref/4 with their sources on rref_a
 * Iref flows through it, so the bias sinks need no copy branch of their own.
@@ -159,3 +158,21 @@ XCM vmid vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 *   changed with the load. Doubling the error amplifier's current gave 5.71 mV with an untrimmed
 *   offset of -8 mV (ff, 1.7 V, 85 C, passives low, commit 3af9507). XMBP is now W=64 L=8 on a diode of its own (XMBU, fed by XMNU), and XMPO and
 *   XMD3 are L=1, which lifts gp 60 mV further from vdda at fs_hot_low.
+* - At fs_hot_low (fs, 1.7 V, 85 C, passives low) the pair XMA1 had 62 mV across it against
+*   115 mV of Vdsat, and rref_a sat 20.7 mV low (an operating point outside the benches, commit
+*   96cdafd). The fast lvt pair placed atail at 0.93 V while the loads held da1 at 0.87 V and the
+*   lvt pass devices held pgate at 0.83 V. The loads are now W=80 L=16 over 10 kOhm rather than
+*   W=40 over 19 kOhm, which lowers da1 by 0.18 V there, and the pair keeps 132 mV of margin (vref
+*   bench, fs_hot_low, commit 90469ff).
+* - With lvt pass devices the level shift of their source resistors came out of their own Vsd, so
+*   pgate could not move lower without putting them in triode. Once the pair was saturated at
+*   fs_hot_low, rref_a rose to 0.5 V and left them -23 mV of margin there, and XMA2 had 30 mV.
+*   Regular-VT pass devices without resistors leave XMA2 180 mV there and keep 0.4 V of margin
+*   themselves at every corner.
+* - Without the resistors the pass devices' gm rose about fourfold. With XCC to vdda the loop gain
+*   above the XRZ zero then crossed 0 dB at 3 to 5 MHz with 43 to 52 degrees of phase margin, and
+*   the vref step overshot 21 % at ss_cold and 29 % at ff_cold (vref bench, commit 90469ff with
+*   XRZ returned to vdda). XCC and XRZ now compensate across the pass devices from pgate to ngate,
+*   which sets the crossover by the pair's gm: 0.66 to 1.36 MHz with 88 degrees or more at the five
+*   corners and the crossings, from a loop-gain probe on the pair's sense gate outside the benches
+*   (commit 90469ff), and no overshoot on the vref bench.
