@@ -49,8 +49,8 @@ proc riser {net x y from} {
 
 # tracks from the bottom of each channel
 set lower {vss vdda vgp vgn tail d1n d1p cm1 t2 outp outn ibota vbn}
-set upper {vss vdda fbn vgp fbp vgn inp inn rref_a rref_b test_mode vcm vmid ibota tail vbn
-           d1n d1p cm1 zp zn outp outn cms cmfb cmx ctail}
+set upper {vss vdda inp inn rref_a rref_b rsp_end rsn_end test_mode test_mode_b vcm vmid ibota
+           tail vbn d1n d1p cm1 zp zn outp outn cms cmfb cmx ctail vgp vgn fbn fbp}
 set ports {inp inn vgp vgn outp outn fbp fbn test_mode vcm vmid ibota rref_a rref_b vdda vss}
 
 proc track_width {net} {
@@ -182,7 +182,7 @@ proc fet {name gen w l pattern body} {
     foreach net $gate_nets {if {$net ni $nets} {lappend nets $net}}
 
     lassign [place $name [expr {0.9 + [llength $nets]}] 0 $gen w $w l $l nf $fingers viagb 100] \
-        cx cy left
+        cx cy left - right
     set start [expr {$cx - $fingers * $pitch / 2.0}]
     set top [expr {$cy + $w / 2.0}]
     set bottom [expr {$cy - $w / 2.0}]
@@ -191,10 +191,17 @@ proc fet {name gen w l pattern body} {
     }
 
     # source and drain bars
+    # A finger too narrow for two bars takes both at its middle, the right column's bar
+    # running out to a riser on the right.
     set count [llength $column_nets]
-    set step [expr {$count > 1 ? ($w - 1.6) / ($count - 1) : 0}]
+    set narrow [expr {$w < 2.4 && $count > 1}]
+    if {$narrow && ($fingers > 1 || $count > 2)} {
+        error "$name: a narrow device takes one finger"
+    }
+    set step [expr {$count > 1 && !$narrow ? ($w - 1.6) / ($count - 1) : 0}]
     foreach net $column_nets {
         set level($net) [expr {$count > 1 ? $top - 0.8 - [lsearch $column_nets $net] * $step : $cy}]
+        if {$narrow} {set level($net) $cy}
         set reach($net) $start
     }
     for {set j 0} {$j <= $fingers} {incr j} {
@@ -204,6 +211,12 @@ proc fet {name gen w l pattern body} {
         set reach($net) $x
     }
     foreach net $column_nets {
+        if {$narrow && $net eq [lindex $columns end]} {
+            set x [expr {$right + 0.8}]
+            rect m2 [expr {$reach($net) - 0.13}] [expr {$cy - 0.16}] [expr {$x + 0.185}] [expr {$cy + 0.16}]
+            riser $net $x $cy m2
+            continue
+        }
         rect m2 [expr {$rise($net) - 0.185}] [expr {$level($net) - 0.16}] \
             [expr {$reach($net) + 0.13}] [expr {$level($net) + 0.16}]
         riser $net $rise($net) $level($net) m2
@@ -226,6 +239,11 @@ proc fet {name gen w l pattern body} {
         set x [expr {$start + ($k + 0.5) * $pitch}]
         via via1 $x $y
         dict set bars [list $net $y] $x
+    }
+    # A lone short finger gets a gate contact on both sides; the idle one needs metal1 area.
+    if {$alternate && $fingers == 1} {
+        set x [expr {$start + 0.5 * $pitch}]
+        rect m1 [expr {$x - 0.145}] [expr {$top + 0.205}] [expr {$x + 0.145}] [expr {$top + 0.65}]
     }
     dict for {key x} $bars {
         lassign $key net y
@@ -310,8 +328,13 @@ set side up
 set row_line $row_a_top
 set cursor 0
 
-# first-stage loads
-fet xm34 sky130::sky130_fd_pr__nfet_01v8 25 20 {vss cm1 d1n cm1 vss cm1 d1p cm1 vss} vss
+# first-stage loads, two fingers to a drain in ABBAAB order (A = XM3 on d1n, B = XM4 on d1p)
+set pattern {vss}
+foreach unit {A B B A A B} {
+    set drain [expr {$unit eq "A" ? "d1n" : "d1p"}]
+    lappend pattern cm1 $drain cm1 vss
+}
+fet xm34 sky130::sky130_fd_pr__nfet_01v8 25 20 $pattern vss
 
 # input pair, 24 fingers a side in ABBA pairs between dummies (A = XM1 on vgp, B = XM2 on vgn)
 set pattern {tail tail tail}
@@ -319,7 +342,7 @@ foreach unit {A B B A A B B A A B B A A B B A A B B A A B B A} {
     if {$unit eq "A"} {lappend pattern vgp d1n vgp tail} else {lappend pattern vgn d1p vgn tail}
 }
 lappend pattern tail tail
-fet xm12 sky130::sky130_fd_pr__pfet_01v8_lvt 10 2 $pattern tail
+fet xm12 sky130::sky130_fd_pr__pfet_01v8_lvt 10 2 $pattern vdda
 
 # second-stage pair on the shared tail t2, laid out as the input pair
 set pattern {t2 t2 t2}
@@ -331,15 +354,10 @@ fet xm56 sky130::sky130_fd_pr__nfet_01v8_lvt 10 2 $pattern vss
 
 # second-stage tail
 set pattern {vss}
-for {set k 0} {$k < 16} {incr k} {lappend pattern vbn t2 vbn vss}
-fet xm16 sky130::sky130_fd_pr__nfet_01v8 10 2 $pattern vss
+for {set k 0} {$k < 32} {incr k} {lappend pattern vbn t2 vbn vss}
+fet xm16 sky130::sky130_fd_pr__nfet_01v8 10 1 $pattern vss
 
-# second-stage top sources
-set pattern {vdda}
-foreach unit {A B B A A B B A A B B A} {
-    if {$unit eq "A"} {lappend pattern ibota outp ibota vdda} else {lappend pattern ibota outn ibota vdda}
-}
-fet xm78 sky130::sky130_fd_pr__pfet_01v8_lvt 11.11 2 $pattern vdda
+set row_a_right $cursor
 
 # Row B: resistors, small capacitors, bias and common-mode devices
 
@@ -348,14 +366,23 @@ set row_line $row_b_bottom
 set cursor 4.0
 
 # Rs (P1 P2 on inp, N1 N2 on inn) and Rref (R1 R2) with a dummy at each end
-resistors rs 33.53 {vss inp inn rref_a rref_a vgn vgp vss} {vss rsp rsn rref_b rref_b rsn rsp vss} {rsp rsn}
+resistors rs 33.53 {vss inp inn rref_a rref_a rsn_end rsp_end vss} {vss rsp rsn rref_b rref_b rsn rsp vss} {rsp rsn}
 
-# input ties to vcm, XMTP on inp and XMTN on inn
-set pattern {vcm}
-foreach unit {A B B A A B B A A B} {
-    if {$unit eq "A"} {lappend pattern test_mode inp test_mode vcm} else {lappend pattern test_mode inn test_mode vcm}
-}
-fet xmt sky130::sky130_fd_pr__nfet_01v8 10 0.15 $pattern vss
+# series switches in ABBA order, XMSP (A) and XMSN (B) two fingers a unit
+# The two switches share no source or drain, so the row is three diffusions on one gate track.
+fet xmsp1 sky130::sky130_fd_pr__nfet_01v8 10 0.15 {vgp test_mode_b rsp_end test_mode_b vgp} vss
+fet xmsn sky130::sky130_fd_pr__nfet_01v8 10 0.15 \
+    {vgn test_mode_b rsn_end test_mode_b vgn test_mode_b rsn_end test_mode_b vgn} vss
+fet xmsp2 sky130::sky130_fd_pr__nfet_01v8 10 0.15 {vgp test_mode_b rsp_end test_mode_b vgp} vss
+
+# test-mode ties of the Rs ends (XMTP, XMTN) and keepers of the virtual grounds (XMKP, XMKN)
+fet xmt sky130::sky130_fd_pr__nfet_01v8 4 0.15 {rsp_end test_mode vcm test_mode rsn_end} vss
+fet xmkp sky130::sky130_fd_pr__nfet_01v8 0.42 1 {vgp test_mode vcm} vss
+fet xmkn sky130::sky130_fd_pr__nfet_01v8 0.42 1 {vgn test_mode vcm} vss
+
+# switch gate inverter
+fet xmip sky130::sky130_fd_pr__pfet_01v8 1 0.15 {vdda test_mode test_mode_b} vdda
+fet xmin sky130::sky130_fd_pr__nfet_01v8 0.5 0.15 {vss test_mode test_mode_b} vss
 
 snake xrl1 1004 20 d1n cm1
 snake xrl2 1004 20 d1p cm1
@@ -386,51 +413,93 @@ foreach unit {A B B A A B} {
 fet xm78c sky130::sky130_fd_pr__pfet_01v8_lvt 8.885 1 $pattern vdda
 fet xm1112 sky130::sky130_fd_pr__pfet_01v8_lvt 8 1 {vdda cmfb cmfb cmfb vdda cmx cmx cmx vdda} vdda
 fet xm910 sky130::sky130_fd_pr__nfet_01v8_lvt 10 1 {ctail vmid cmfb vmid ctail cms cmx cms ctail} vss
-fet xm13 sky130::sky130_fd_pr__nfet_01v8 16 2 {vss vbn ctail vbn vss} vss
-fet xm15 sky130::sky130_fd_pr__nfet_01v8 8 2 {vbn vbn vss} vss
+fet xm13 sky130::sky130_fd_pr__nfet_01v8 16 1 {vss vbn ctail vbn vss vbn ctail vbn vss} vss
+fet xm15 sky130::sky130_fd_pr__nfet_01v8 8 1 {vss vbn vbn vbn vss} vss
+
+# second-stage top sources
+set pattern {vdda}
+foreach unit {A B B A A B B A A B B A} {
+    if {$unit eq "A"} {lappend pattern ibota outp ibota vdda} else {lappend pattern ibota outn ibota vdda}
+}
+fet xm78 sky130::sky130_fd_pr__pfet_01v8_lvt 11.11 2 $pattern vdda
 set row_b_right $cursor
+puts "row A ends at $row_a_right, row B at $row_b_right"
 
 # Ci arrays
 # Sixteen columns of seven 30 um units, A (XCI1, vgp to fbn) and B (XCI2, vgn to fbp),
-# interleaved ABBA so that both sides share one centroid. The top plates go to the virtual
-# grounds, the high-impedance side, and the bottom plates' larger parasitic to the substrate
-# hangs on the OTA outputs, which drive it.
+# interleaved ABBA so that both sides share one centroid, between two dummy columns on vss.
+# The top plates go to the virtual grounds, the high-impedance side, and the bottom plates'
+# larger parasitic to the substrate hangs on the OTA outputs, which drive it.
+# Every unit is drawn with a contact strip of 2% (ccov) under its top-plate metal4. Magic
+# counts metal4 over metal3 through capm, which in silicon is screened by the top plate
+# itself: 79 fF a unit across the plates at full coverage, 5.5 fF at 2%.
 
 set rows 7
 set pitch 34.0
 set height [expr {$rows * 31.6}]
-set ci_bottom [expr {$row_top + 6.0}]
+set ci_bottom [expr {$row_top + 12.0}]
 set cy [expr {$ci_bottom + $height / 2.0}]
 set ci_left 0.0
-set columns {A B B A A B B A A B B A A B B A}
+set columns {D A B B A A B B A A B B A A B B A D}
 set ci_right [expr {$ci_left + ([llength $columns] - 1) * $pitch + 31.86}]
-if {$row_b_right > $ci_right} {error "row B is wider than the Ci arrays"}
-
 set upper_edge [expr {$cy + $height / 2.0}]
 set lower_edge [expr {$cy - $height / 2.0}]
+
+# virtual-ground risers between row B and the right dummy
+set vgp_x [expr {$ci_right - $pitch - 8.0}]
+set vgn_x [expr {$vgp_x + 1.5}]
+if {$row_b_right > $vgp_x - 2.0} {error "row B reaches the virtual-ground risers"}
+
+# metal3 jump under a metal4 strap
+proc jump {x from to} {
+    via via3 $x $from
+    rect m3 [expr {$x - 0.2}] $from [expr {$x + 0.2}] $to
+    via via3 $x $to
+}
+
 set i 0
 foreach column $columns {
     set cx [expr {$ci_left + 15.93 + $i * $pitch}]
-    put ci$i $cx $cy sky130::sky130_fd_pr__cap_mim_m3_1 w 30 l 30 nx 1 ny $rows
-    if {$column eq "A"} {
-        rect m4 [expr {$cx - 0.99}] [expr {$upper_edge - 0.3}] [expr {$cx - 0.47}] [expr {$upper_edge + 3.6}]
-        rect m3 [expr {$cx + 14.8}] [expr {$upper_edge - 1.0}] [expr {$cx + 15.8}] [expr {$upper_edge + 1.9}]
-    } else {
-        rect m4 [expr {$cx - 0.99}] [expr {$lower_edge - 3.6}] [expr {$cx - 0.47}] [expr {$lower_edge + 0.3}]
-        rect m3 [expr {$cx + 14.8}] [expr {$lower_edge - 1.9}] [expr {$cx + 15.8}] [expr {$lower_edge + 1.0}]
+    put ci$i $cx $cy sky130::sky130_fd_pr__cap_mim_m3_1 w 30 l 30 nx 1 ny $rows ccov 2
+    switch $column {
+        A {
+            rect m4 [expr {$cx + 15.41}] [expr {$upper_edge - 0.3}] [expr {$cx + 15.93}] [expr {$upper_edge + 3.6}]
+            rect m4 [expr {$cx - 0.99}] [expr {$lower_edge - 3.6}] [expr {$cx - 0.47}] [expr {$lower_edge + 0.3}]
+            lappend a_columns $cx
+        }
+        B {
+            rect m4 [expr {$cx + 15.41}] [expr {$upper_edge - 0.3}] [expr {$cx + 15.93}] [expr {$upper_edge + 1.6}]
+            jump [expr {$cx + 15.67}] [expr {$upper_edge + 1.4}] [expr {$upper_edge + 6.1}]
+            rect m4 [expr {$cx - 0.99}] [expr {$lower_edge - 1.4}] [expr {$cx - 0.47}] [expr {$lower_edge + 0.3}]
+            jump [expr {$cx - 0.73}] [expr {$lower_edge - 1.4}] [expr {$lower_edge - 6.5}]
+            lappend b_columns $cx
+        }
+        D {
+            # both plates tied under the column
+            rect m4 [expr {$cx - 0.99}] [expr {$lower_edge - 1.3}] [expr {$cx - 0.47}] [expr {$lower_edge + 0.3}]
+            rect m4 [expr {$cx + 15.41}] [expr {$lower_edge - 1.3}] [expr {$cx + 15.93}] [expr {$lower_edge + 0.3}]
+            set edge [expr {$i == 0 ? $ci_left - 5.0 : $ci_right + 5.0}]
+            rect m4 [expr {min($edge, $cx - 0.99)}] [expr {$lower_edge - 1.3}] \
+                [expr {max($edge, $cx + 15.93)}] [expr {$lower_edge - 0.3}]
+            riser vss $edge [expr {$lower_edge - 0.8}] m4
+        }
     }
     incr i
 }
 
-# A joins along the top edge and drops on the left, B along the bottom edge and on the right
-rect m3 [expr {$ci_left - 2.5}] [expr {$upper_edge + 0.9}] [expr {$ci_right - 0.1}] [expr {$upper_edge + 1.9}]
-rect m4 [expr {$ci_left - 4.0}] [expr {$upper_edge + 2.6}] [expr {$ci_right - 15.0}] [expr {$upper_edge + 3.6}]
-riser fbn [expr {$ci_left - 2.0}] [expr {$upper_edge + 1.4}] m3
-riser vgp [expr {$ci_left - 3.5}] [expr {$upper_edge + 3.1}] m4
-rect m3 [expr {$ci_left + 40.0}] [expr {$lower_edge - 1.9}] [expr {$ci_right + 2.5}] [expr {$lower_edge - 0.9}]
-rect m4 [expr {$ci_left + 30.0}] [expr {$lower_edge - 3.6}] [expr {$ci_right + 4.0}] [expr {$lower_edge - 2.6}]
-riser fbp [expr {$ci_right + 2.0}] [expr {$lower_edge - 1.4}] m3
-riser vgn [expr {$ci_right + 3.5}] [expr {$lower_edge - 3.1}] m4
+# Each side's two plates join along opposite edges: bottom plates along the top edge, fbn
+# and then fbp beyond it, top plates along the bottom edge, vgp and then vgn. The bottom plates
+# drop at the sides, fbn on the right and fbp on the left so that both straps are about as
+# long, and the top plates right of row B, so the virtual grounds run beside no bottom plate.
+rect m4 [expr {[lindex $a_columns 0] + 15.41}] [expr {$upper_edge + 2.6}] [expr {$ci_right + 2.5}] [expr {$upper_edge + 3.6}]
+riser fbn [expr {$ci_right + 2.0}] [expr {$upper_edge + 3.1}] m4
+rect m4 [expr {$ci_left - 2.5}] [expr {$upper_edge + 5.6}] [expr {[lindex $b_columns end] + 15.93}] [expr {$upper_edge + 6.6}]
+riser fbp [expr {$ci_left - 2.0}] [expr {$upper_edge + 6.1}] m4
+
+rect m4 [expr {[lindex $a_columns 0] - 0.99}] [expr {$lower_edge - 3.6}] [expr {$vgp_x + 0.5}] [expr {$lower_edge - 2.6}]
+riser vgp $vgp_x [expr {$lower_edge - 3.1}] m4
+rect m4 [expr {[lindex $b_columns 0] - 0.99}] [expr {$lower_edge - 7.0}] [expr {$vgn_x + 0.5}] [expr {$lower_edge - 6.0}]
+riser vgn $vgn_x [expr {$lower_edge - 6.5}] m4
 
 channel
 
