@@ -36,8 +36,8 @@ DEVICE = re.compile(r"^onoise[._](.+)$")
 
 # shares, by instance path in the bench; the first match wins
 # An extracted integrator1 names its devices x0, x1 and so on, so there its resistors count as
-# Rs (its two Rref units add about 0.01 uV) and its MOSFETs as the OTA, the input switches
-# among them.
+# Rs (its two Rref units add about 0.01 uV) and its MOSFETs as the OTA, but for the input
+# switches, which are found in the run's netlist by their gates.
 GROUPS = [
     ("switch", re.compile(r"^xint\.xm[iskt][pn]\.")),
     ("rs", re.compile(r"^xint\.(xrs|x\d+\.x0\.r)")),
@@ -47,6 +47,30 @@ GROUPS = [
     ("source", re.compile(r"^rin[pn]$")),
     ("load", re.compile(r"^(xint2|xadd)\.")),
 ]
+
+
+SWITCH_GATES = ("test_mode", "test_mode_b")
+
+
+def switch_instances(netlist):
+    """Bench paths (xint.x12) of integrator1's MOSFETs whose gate is a test-mode net."""
+    lines = re.sub(r"\n\+", " ", netlist).lower().splitlines()
+    starts = [number for number, line in enumerate(lines) if re.match(r"\s*\.subckt\s+integrator1\s", line + " ")]
+    if not starts:
+        raise MeasurementError("the netlist has no integrator1")
+    found = set()
+    for line in lines[starts[0] + 1:]:
+        words = line.split()
+        if words and words[0] == ".ends":
+            break
+        if not words or not words[0].startswith("x"):
+            continue
+        terminals = [word for word in words if "=" not in word]
+        if "fet" in terminals[-1] and len(terminals) != 6:
+            raise MeasurementError(f"a MOSFET without four terminals: {line.strip()!r}")
+        if "fet" in terminals[-1] and terminals[2] in SWITCH_GATES:
+            found.add(f"xint.{words[0]}")
+    return frozenset(found)
 
 
 def read_values(path):
@@ -169,17 +193,19 @@ def device_spectra(table):
     return devices
 
 
-def shares(frequency, devices, gain_squared):
+def shares(frequency, devices, gain_squared, switches=frozenset()):
     """Band power in V^2 of each group (and 'rest'), each density divided by gain_squared."""
     power = {name: 0.0 for name, _ in GROUPS}
     power["rest"] = 0.0
     for device, density in devices.items():
         group = next((name for name, pattern in GROUPS if pattern.search(device)), "rest")
+        if ".".join(device.split(".")[:2]) in switches:
+            group = "switch"
         power[group] += band_power(frequency, density / np.sqrt(gain_squared))
     return power
 
 
-def input_referred(operating_point, integrator, dac, input_resistance):
+def input_referred(operating_point, integrator, dac, input_resistance, switches=frozenset()):
     """Figures: the total and each group's share in uV, and the DAC's operating point."""
     figures = check_operating_point(operating_point)
     if not input_resistance > 0:
@@ -191,7 +217,7 @@ def input_referred(operating_point, integrator, dac, input_resistance):
 
     # the integrator's devices are referred through its own gain
     gain_squared = (integrator["onoise_spectrum"] / integrator["inoise_spectrum"]) ** 2
-    power = shares(integrator["frequency"], device_spectra(integrator), gain_squared)
+    power = shares(integrator["frequency"], device_spectra(integrator), gain_squared, switches)
 
     # A current i into one virtual ground equals a differential input of i times half the
     # differential input resistance (Rs plus one 500 Ohm leg); the DAC flows half the time.
@@ -207,12 +233,15 @@ def input_referred(operating_point, integrator, dac, input_resistance):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    netlist = folder / "cells.spice"
     try:
+        switches = switch_instances(netlist.read_text()) if netlist.is_file() else frozenset()
         figures = input_referred(
             read_values(folder / "noise_op.txt"),
             read_table(folder / "noise_integrator.txt", ["frequency", "inoise_spectrum", "onoise_spectrum"]),
             read_table(folder / "noise_dac.txt", ["frequency", "onoise_spectrum"]),
             read_values(folder / "noise_input.txt").get("input_resistance", float("nan")),
+            switches,
         )
     except MeasurementError as error:
         print(f"noise: {error}", file=sys.stderr)

@@ -143,6 +143,50 @@ def test_input_switches_have_a_share_of_their_own(instance):
     assert figures()["noise_switch_uv"] == 0
 
 
+EXTRACTED = """* cells of the run
+.subckt ota_miller inp inn
+X1 inp test_mode inn inn sky130_fd_pr__nfet_01v8 w=1 l=1
+.ends
+.subckt integrator1 inp inn vgp vgn outp outn fbp fbn test_mode vcm vmid ibota rref_a rref_b vdda vss
+X3 xota_d1n vgp xota_tail vdda sky130_fd_pr__pfet_01v8_lvt ad=1.45 pd=10.29 as=1.45 ps=10.29 w=10 l=2
+X12 rsp_end test_mode_b vgp vss sky130_fd_pr__nfet_01v8 ad=1.65 pd=10.33
++ as=3.1 ps=20.62 w=10 l=0.15
+X40 test_mode_b test_mode vdda vdda sky130_fd_pr__pfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15
+X41 test_mode xota_vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
+X42 vgp fbn sky130_fd_pr__cap_mim_m3_1 l=30 w=30
+X43 test_mode vcm vss sky130_fd_pr__res_high_po_1p41 l=33.53
+.ends
+"""
+
+
+def test_switches_of_an_extracted_integrator_are_found_by_their_gates():
+    assert noise.switch_instances(EXTRACTED) == {"xint.x12", "xint.x40"}
+
+
+def test_extracted_switch_leaves_the_ota_share():
+    table = integrator_table(flat(FREQUENCY))
+    switch = table["onoise_r.xint.xrs1.x0.rbody"] / 20
+    table[f"onoise.m.xint.x12.{MOS}"] = switch
+    total = np.sqrt(table["onoise_spectrum"] ** 2 + switch**2)
+    table["inoise_spectrum"] = table["inoise_spectrum"] * total / table["onoise_spectrum"]
+    table["onoise_spectrum"] = total
+    found = noise.input_referred(dict(OPERATING_POINT), table, dac_table(), 40e3, noise.switch_instances(EXTRACTED))
+    assert found["noise_switch_uv"] == pytest.approx(figures()["noise_rs_uv"] / 20, rel=1e-6)
+    assert found["noise_ota_uv"] == pytest.approx(figures()["noise_ota_uv"], rel=1e-9)
+    unnamed = noise.input_referred(dict(OPERATING_POINT), table, dac_table(), 40e3)
+    assert unnamed["noise_switch_uv"] == 0
+    assert unnamed["noise_ota_uv"] > found["noise_ota_uv"]
+
+
+@pytest.mark.parametrize("netlist", [
+    EXTRACTED.replace("integrator1", "integrator2"),
+    EXTRACTED.replace("X12 rsp_end test_mode_b vgp vss", "X12 rsp_end test_mode_b vgp"),
+])
+def test_garbled_netlist_fails(netlist):
+    with pytest.raises(MeasurementError):
+        noise.switch_instances(netlist)
+
+
 def test_total_is_the_power_sum_of_the_shares():
     result = figures()
     shares = [value for name, value in result.items() if name.startswith("noise_") and name != "noise_uv"]
@@ -269,6 +313,13 @@ def test_main_fails_on_a_garbled_table(tmp_path, monkeypatch, capsys, name):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert noise.main() == 1
     assert "noise_uv" not in capsys.readouterr().out
+
+
+def test_main_fails_on_a_netlist_without_the_integrator(tmp_path, monkeypatch):
+    write_run(tmp_path)
+    (tmp_path / "cells.spice").write_text(EXTRACTED.replace("integrator1", "integrator2"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert noise.main() == 1
 
 
 def test_main_fails_on_a_garbled_operating_point(tmp_path, monkeypatch):
