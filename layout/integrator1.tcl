@@ -512,3 +512,22 @@ quit -noprompt
 # - A via1 contact that lost 5 nm to rounding came out with no cut. LVS still matched because
 #   other columns carried the net, and DRC found the bare pads. Via centres are now snapped.
 # - The first MIM risers put their via3 1.2 um from the plate, under capm.11's 1.34 um.
+# - Magic found 4.49 pF from vgp to fbn besides the Ci model on the drawing of commit 970b00a,
+#   which put a1 4.2% low in the extracted loop. Magic places capm after metal4 in its plane
+#   order when it extracts, so it counts each unit's top-plate metal4 over the bottom-plate
+#   metal3 as if capm were not between them: 79.0 fF a unit at the generator's full contact
+#   coverage (one unit extracted alone), 4.44 pF over the 56 units. The other 52 fF came from
+#   the vgp riser and strap running beside the fbn riser and strap. In silicon the top plate
+#   screens that metal4, so the units now have a 2% contact strip (5.5 fF a unit), and the
+#   virtual grounds leave the array along the edge away from the bottom plates' straps. On
+#   commit bc9b38a Magic finds 318 fF from vgp to fbn, 316 fF of it inside the units, and
+#   2 fF from vgp to fbp (27 fF before).
+# - Both outer columns were A columns facing the open substrate, so fbn had 821 fF to vss
+#   against 801 fF on fbp. With a dummy column on vss at each end it is 898 against 889 fF
+#   on commit bc9b38a. The rest comes from the two outer A columns facing the vss dummies
+#   where the B columns face active columns.
+# - The lone short fingers of the switch-gate inverter have an idle gate contact on the far
+#   side, whose metal1 alone failed met1.6 (0.067 um2). It gets a pad, kept 0.2 um from the
+#   source and drain metal after a first pad failed met1.2.
+# - The crossed-legs fault patch stopped applying once the second Rs units' tops moved to the
+#   series switches. It now swaps rsp_end and rsn_end and still fails LVS.
