@@ -524,8 +524,8 @@ quit -noprompt
 #   2 fF from vgp to fbp (27 fF before).
 # - Both outer columns were A columns facing the open substrate, so fbn had 821 fF to vss
 #   against 801 fF on fbp. With a dummy column on vss at each end it is 898 against 889 fF
-#   on commit bc9b38a. The rest comes from the two outer A columns facing the vss dummies
-#   where the B columns face active columns.
+#   on commit bc9b38a. The outer A columns face a vss dummy where every B column faces an
+#   active column, and the straps differ in length, so a few femtofarads remain.
 # - The lone short fingers of the switch-gate inverter have an idle gate contact on the far
 #   side, whose metal1 alone failed met1.6 (0.067 um2). It gets a pad, kept 0.2 um from the
 #   source and drain metal after a first pad failed met1.2.
