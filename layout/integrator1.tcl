@@ -521,7 +521,8 @@ quit -noprompt
 #   screens that metal4, so the units now have a 2% contact strip (5.5 fF a unit), and the
 #   virtual grounds leave the array along the edge away from the bottom plates' straps. On
 #   commit bc9b38a Magic finds 318 fF from vgp to fbn, 316 fF of it inside the units, and
-#   2 fF from vgp to fbp (27 fF before).
+#   2 fF from vgp to fbp (27 fF before). The dc bench at tt then fitted a1_dac = 0.23687 on
+#   that extraction against 0.23794 on the schematics at vicm = 0.6, 0.45% low.
 # - Both outer columns were A columns facing the open substrate, so fbn had 821 fF to vss
 #   against 801 fF on fbp. With a dummy column on vss at each end it is 898 against 889 fF
 #   on commit bc9b38a. The outer A columns face a vss dummy where every B column faces an
