@@ -271,3 +271,127 @@ schematic. The cases below are numbered as that review numbered its findings.
      - ``dout_glitches`` in every loop run and rows ``glitches_*`` at 0 in
        the same runs as ``decisions_*``; unit tests of the count (known
        answer, a DOUT retimed on the wrong edge, a missing clock).
+
+Review of the second landing
+----------------------------
+
+The netlists, layout scripts, model, logic, datasheet and run folders of a
+clean-clone CI run of commit 520de03 were read again, with scratch
+simulations on the schematic. In the cases below fs_hot_low and ff_hot_low
+are fs and ff at 1.7 V and 85 C with resistors and capacitors low; ff_hot_low
+is now the fifth sign-off corner, ff_hot, in both configurations. Figures
+name their runs in ``runs/crossings.md``, ``runs/noise.md`` and the design
+notes. Cases 24, 26 and 29 are only partly built, and the parts still missing
+are on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Test or run
+   * - 20
+     - OTA1's lvt input pair left saturation fast and hot at 1.7 V (134 mV
+       against 150 mV of Vdsat at ff_hot, 76 against 181 mV at fs_hot_low,
+       where the gain fell to 35.3 dB).
+     - high
+     - The pair's wells moved to vdda, the first-stage loads went to
+       W = 150 um so that d1 sits lower, and the second-stage tail's mirror
+       went to four times its W/L. The gain is 72.2 dB at fs_hot_low
+       against 75.9 dB at tt.
+     - ``ota1`` bench rows ``ota1_pair_margin``, ``ota1_tail1_margin`` and
+       ``ota1_tail2_margin`` (50 mV or more) at the five corners; the same
+       rows and ``ota1_gain_crossing`` at the seven corners of
+       ``make crossings``.
+   * - 21
+     - The vcm buffer's pull-up sat in triode at ff_hot and fs_hot_low, so
+       vcm moved 7.57 mV for 150 uA.
+     - high
+     - The pull-up is W/L = 8 on a diode of its own, and the output PMOS is
+       L = 1. vcm moves 3.16 mV at ff_hot.
+     - ``vcm_load`` at the five corners and at every crossing; the ``vref``
+       bench prints the pull-up's margin.
+   * - 22
+     - The DAC's filtered bias lines drifted over every dc run, and at ff_hot
+       the reset bypasses were still opening 100 us after rst_n.
+     - high
+     - Two causes were found. Device bypass in the loop decks reused stale
+       device charges on lines held only by junctions, and the bypass release
+       ran from ibdac. The loop decks now run without device bypass, and each
+       bypass gate has an RC of its own from rst_n. Pumping through the units
+       was found below 0.23 fA. The drift over a dc run fell to 0.04 mV or
+       less at tt.
+     - ``lines`` bench: each line held at and around its diode's voltage
+       with the DAC switching, rows ``lines_idac_settled``,
+       ``lines_idac_capture`` (Idac within 0.5 %) and ``lines_release``
+       (17 us or less) at every corner; ``drift_*`` rows in every sine, dc
+       and self-test run.
+   * - 23
+     - ``.noise`` left out the junction conductance that sets each filtered
+       line's impedance, and the noise record claimed the figure erred high.
+     - high
+     - The P line's bypass is a minimum device. The noise bench injects a
+       current into each line, reads its conductance and its gain to the
+       output, and adds 4kTG as its own share. The record is corrected. The
+       row reads 6.74 uV at ss_hot on the schematic and on the extracted
+       cells, with the DAC margins of case 28 counted.
+     - ``noise`` bench share ``noise_lines_uv``; unit tests of the share.
+   * - 24
+     - The only check of the model against transistors, ones density over
+       256 clocks, cannot fail on what sets SNDR.
+     - high
+     - Partly built. The dc run fits the first integrator's DAC step clock
+       by clock (``a1_dac``, with its residual). The fits of a2, b1/b2 and
+       the loop's order, their rows and a planted fault are not built yet.
+     - ``a1_dac`` in every dc run and the row ``a1_extracted`` in
+       ``signoff/core.toml``; the rest is pending (``model_fits``).
+   * - 25
+     - The self-test count depended on the driver of the pins (152 with
+       50 Ohm a leg at 0.63 V).
+     - high
+     - Series switches at the virtual-ground end of each Rs open in test
+       mode, and the Rs ends and virtual grounds are held at vcm. The pins
+       see 16 kOhm to vcm, and the count read 160 with 50 Ohm, with the
+       pins undriven and at ff_hot.
+     - Rows ``selftest_count_stiff_source`` and
+       ``selftest_count_undriven`` with their decision and glitch rows; the
+       planted fault that inverts the isolation enable (count 129 at tt,
+       ``runs/faults.md``).
+   * - 26
+     - The 86 dB stretch read met on one noise seed.
+     - medium
+     - Not built yet.
+     - Pending (``model_seeds``).
+   * - 27
+     - The drawn integrator had 4.49 pF from vgp to fbn beside Ci (a1 4.2 %
+       low on extraction) and no dummy Ci columns.
+     - medium
+     - Magic counted the top plate's metal4 over the bottom plate's metal3
+       in every MIM unit (79 fF a unit at the generator's full contact
+       coverage). The units are drawn at 2 % contact coverage, the top
+       plates leave along the bottom edge and the bottom plates along the
+       top, and a vss dummy column stands at each end. vgp to fbn is now
+       318 fF, and the extracted a1 is 0.45 % below the schematic's.
+     - Row ``a1_extracted`` (within 1 %) in ``signoff/core.toml``, from its
+       extracted dc run.
+   * - 28
+     - The DAC's sink cascode had 62 to 67 mV of margin against 80 mV dips
+       of the virtual ground, and the vbpc sink was in triode at ss_cold.
+     - medium
+     - 30 mV moved from the sink units to the cascode, and the vbpc diode's
+       resistor was shortened. The worst margins are 14 mV for the cascode
+       on DAC edges at ff_hot and 15 mV for the vbpc sink at ss_cold.
+     - ``lines`` bench rows ``dac_sink_cascode_edge``, ``dac_sink_unit``,
+       ``dac_source_unit`` and ``dac_vbpc_sink`` at every corner.
+   * - 29
+     - The datasheet mislabelled the extracted figures and omitted what an
+       integrator needs.
+     - medium
+     - Partly built. The datasheet states what the input pins may see in
+       conversion and in test. Labels from the decks, the drawn areas, a
+       benched reset time, supply currents, DOUT's load and the clock
+       input's levels are not built yet.
+     - Pending (``datasheet_integration``).
