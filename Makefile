@@ -6,7 +6,7 @@ SIM := signoff sim $(CONFIG)
 PYTHON ?= python3
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 COSIM := build/cosim/selftest_cosim.so
-BLOCK_BENCHES := ota1 settle noise vref timing
+BLOCK_BENCHES := ota1 settle noise vref timing lines
 LOOP_BENCHES := sine dc selftest
 
 .PHONY: typ dc selftest corners mc test cosim pytest signoff loop overload $(BLOCK_BENCHES) sine clean

@@ -6,7 +6,6 @@ import os
 import re
 import subprocess
 import sys
-import threading
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -416,33 +415,22 @@ ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulatio
                     r"measure .* failed|Undefined parameter", re.M)
 
 
-def ngspice(deck, folder, minutes=10):
+def ngspice(deck, folder):
     """Run a deck in folder; fails on a non-zero exit, an error line or a failed measure.
 
     Returns the CPU seconds of this ngspice process alone, so that two runs at once are counted apart.
+    No wall-clock limit is set here, because a loaded machine stretches every run; signoff's
+    bench minutes bound the whole bench.
     """
     folder = Path(folder)
     (folder / ".spiceinit").write_text(SPICE_INIT)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
     log = folder / f"{Path(deck).stem}.log"
-    timed_out = threading.Event()
     with open(log, "w") as output:
         process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
                                    env=environment)
-
-        def stop():
-            timed_out.set()
-            process.kill()
-
-        timer = threading.Timer(60 * minutes, stop)
-        timer.start()
-        try:
-            _, status, usage = os.wait4(process.pid, 0)
-        finally:
-            timer.cancel()
+        _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
-    if timed_out.is_set():
-        raise MeasurementError(f"{deck}: ngspice ran past {minutes} minutes")
     text = log.read_text(errors="replace")
     if process.returncode != 0:
         raise MeasurementError(f"{deck}: ngspice exited with {process.returncode}; see {log}")
@@ -660,7 +648,7 @@ def transistor_dc(folder, header_path, netlist_path, supply):
     """The dc deck on transistors: its ones density, and y1, y2 and the last decision where it starts counting."""
     place = Path(folder) / "dc"
     place.mkdir(parents=True, exist_ok=True)
-    seconds = ngspice(compose(ROOT / "benches/dc.sp", place, header_path, netlist_path), place, minutes=90)
+    seconds = ngspice(compose(ROOT / "benches/dc.sp", place, header_path, netlist_path), place)
     table = read_table(place / "loop.txt", ["time", "v(clk)", "v(dout)", *bitstream.OUTPUTS, *bitstream.COMPARATOR])
     figures = bitstream.measure("dc", table, supply)
     return figures, starting_state(table, supply), seconds

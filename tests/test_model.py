@@ -242,7 +242,7 @@ def test_ngspice_error_fails(tmp_path):
     deck = tmp_path / "broken.sp"
     deck.write_text("broken\nr1 a 0 1k\nx1 a nothing\n.op\n.end\n")
     with pytest.raises(MeasurementError):
-        model.ngspice(deck, tmp_path, minutes=1)
+        model.ngspice(deck, tmp_path)
 
 
 def test_model_without_the_kit_fails(monkeypatch, tmp_path):
@@ -263,17 +263,12 @@ def busy_deck(folder, name, stop_s="2m"):
 
 
 def test_ngspice_counts_each_run_alone(tmp_path):
-    alone = model.ngspice(busy_deck(tmp_path / "alone", "alone", "0.5m"), tmp_path / "alone", minutes=2)
+    alone = model.ngspice(busy_deck(tmp_path / "alone", "alone", "0.5m"), tmp_path / "alone")
     assert alone > 0.05
     decks = [(busy_deck(tmp_path / f"both{i}", f"both{i}", "0.5m"), tmp_path / f"both{i}") for i in range(2)]
     with model.ThreadPoolExecutor(max_workers=2) as pool:
-        together = list(pool.map(lambda pair: model.ngspice(*pair, minutes=2), decks))
-    # two runs at once each report about their own CPU, not the sum of both
-    for seconds in together:
-        assert 0.5 * alone < seconds < 1.6 * alone
-
-
-def test_ngspice_past_its_minutes_fails(tmp_path):
-    deck = busy_deck(tmp_path, "long", "200m")
-    with pytest.raises(MeasurementError, match="ran past"):
-        model.ngspice(deck, tmp_path, minutes=0.02)
+        together = list(pool.map(lambda pair: model.ngspice(*pair), decks))
+    # Two equal runs at once report about equal seconds; a count of every finished child would give
+    # the later one the sum of both. The ratio holds whatever else loads the machine, where the
+    # seconds against the lone run do not.
+    assert max(together) < 1.5 * min(together)
