@@ -343,3 +343,40 @@ share of it stays at 0.026 uV. vref_startup at ss_cold is 6.75 us against 6.44 u
   side at 10 kHz). The DAC's gate filters keep it out of the noise row, as the share above shows.
 - The loop benches and the mismatch samples were not run at any crossing, and the new rows were
   not run with mismatch.
+
+## Fifth run: the DAC's lines bench
+
+The lines bench, which the sign-off configuration runs at the five corners since the DAC's
+filtered lines and margins were mended, was added to `runs/crossings.toml` with its rows and
+run at the seven crossings on commit 1c6e4c0, which holds the OTA1, vcm buffer, reference and
+DAC changes of the runs above and the redrawn integrator:
+
+    signoff sim runs/crossings.toml lines --corner ss_cold_rclow,ss_hot_rclow,ff_hot,fs_hot_low,ff_cold_rchigh,fs_cold,sf_cold --samples 0 --out build/crossings_lines -j 7
+
+It took 98 s wall and 618 s of CPU on the 8-core machine, and exits 1 because two rows missed.
+
+| Row | Limit | ss_cold_rclow | ss_hot_rclow | ff_hot | fs_hot_low | ff_cold_rchigh | fs_cold | sf_cold |
+|---|---|---|---|---|---|---|---|---|
+| lines_idac_settled (%) | within 0.5 | 1.1e-4 | 1.2e-4 | 7.2e-6 | -3.0e-4 | 7.5e-5 | 7.1e-5 | 7.8e-5 |
+| lines_idac_capture (%) | within 0.5 | 0.0198 | 0.0235 | 0.0214 | 0.0215 | 0.0167 | 0.0147 | 0.0122 |
+| lines_release (us) | at most 17 | 5.33 | 5.63 | 6.02 | 5.82 | 10.15 | 9.32 | 9.33 |
+| dac_sink_cascode_edge (mV) | at least 0 | **-0.11** | **-14.25** | 11.04 | 2.23 | 95.35 | 70.43 | 24.79 |
+| dac_sink_unit (mV) | at least 0 | 42.16 | 42.34 | 43.04 | 41.64 | 36.07 | 34.84 | 36.09 |
+| dac_source_unit (mV) | at least 0 | 66.01 | 40.44 | 45.27 | 37.61 | 100.14 | 88.96 | 77.82 |
+| dac_vbpc_sink (mV) | at least 0 | **-16.64** | 75.39 | 217.93 | 268.09 | 347.42 | 207.05 | **-21.19** |
+
+Two DAC margins miss at crossings, and neither was mended in this run:
+
+- The sink cascode XMNC leaves saturation on the virtual ground's dips at the DAC's edges with
+  low passives at slow and cold or hot: -14.3 mV at ss_hot_rclow, -0.1 mV at ss_cold_rclow. The
+  dip itself is 57 to 71 mV over the crossings; the low resistors raise Idac (76.2 and 72.6 uA
+  there against 54.5 to 55.8 uA with high ones), which takes the room from the cascode.
+- The vbpc sink XMNW is in triode at sf_cold (-21.2 mV) and at ss_cold_rclow (-16.6 mV), the
+  slow-NMOS and cold cases, where it has 14 mV at ss_cold.
+
+Both rows are met at the five sign-off corners, where the worst margins are 11.0 mV for the
+cascode on edges at ff_hot and 14.3 mV for XMNW at ss_cold (lines bench at commit 6098fd2,
+whose circuit is that of 1c6e4c0). The
+misses are on `signoff/pending` (crossings_dac_margins). The loop benches, which would show
+whether a cascode in triode for part of a DAC edge moves the DAC's charge, were not run at
+these crossings.
