@@ -104,7 +104,7 @@ Other targets:
 | `make corners`, `make mc` | every bench at every corner; the seeded mismatch runs |
 | `make logic`, `make flow` | the self-test logic's Verilator bench and Icarus reset test; its OpenROAD flow |
 | `make overload` | the whole loop through a burst beyond full scale, outside CI (`runs/overload.md`) |
-| `make crossings` | the block benches at six crossing corners, outside CI (`runs/crossings.md`) |
+| `make crossings` | the block benches at seven crossing corners, outside CI (`runs/crossings.md`) |
 | `make loop` | the coefficient choice of the ideal loop |
 | `make cosim` | the self-test logic as a d_cosim library |
 
@@ -117,14 +117,14 @@ that run.
 
 | Block | File | Contents |
 |---|---|---|
-| `integrator1` | `blocks/integrator1.spice` | Rs (two 8 kOhm res_high_po units a leg), Rref units, Ci = 101.8 pF as 56 MIM units of 30 um, `ota_miller`, 30 Ohm test ties to vcm; drawn (`layout/integrator1.tcl`) |
-| `ota_miller` | `blocks/ota_miller.spice` | two-stage Miller OTA, lvt PMOS pair at 0.6 V, resistive CMFB |
-| `dac_rtz` | `blocks/dac_rtz.spice` | 8 + 8 degenerated units of Idac/8 = 7.8 uA, one cascode and one switch set a side, test unit, regular-VT pseudo-resistor filters on the unit bias lines bypassed while rst_n is low; drawn (`layout/dac_rtz.tcl`) |
+| `integrator1` | `blocks/integrator1.spice` | Rs (two 8 kOhm res_high_po units a leg), Rref units, Ci = 101.8 pF as 56 MIM units of 30 um, `ota_miller`, series switches at the virtual-ground end of each Rs that open in test mode, with the Rs ends and virtual grounds held at vcm; drawn (`layout/integrator1.tcl`) |
+| `ota_miller` | `blocks/ota_miller.spice` | two-stage Miller OTA, lvt PMOS pair at 0.6 V with its wells on vdda, resistive CMFB |
+| `dac_rtz` | `blocks/dac_rtz.spice` | 8 + 8 degenerated units of Idac/8 = 7.8 uA, one cascode and one switch set a side, test unit, regular-VT pseudo-resistor filters on the unit bias lines, bypassed while rst_n is low and released by an RC of their own; drawn (`layout/dac_rtz.tcl`) |
 | `integrator2` | `blocks/integrator2.spice` | Cs = 0.4 pF, Ci2 = 4 Cs, bottom-plate sampling, SC CMFB, `ota_folded` |
 | `ota_folded` | `blocks/ota_folded.spice` | folded-cascode OTA, lvt PMOS pair at 0.6 V |
 | `adder` | `blocks/adder.spice` | R1 = 1 MOhm, R2 = 600 kOhm, res_high_po |
 | `comparator` | `blocks/comparator.spice` | StrongARM, NMOS pair at vdd/2, NOR latch |
-| `vref_vi` | `blocks/vref_vi.spice` | 0.5 V across Rref, bias sinks, buffered vcm with its feedback pin vcmfb, vmid divider, start-up |
+| `vref_vi` | `blocks/vref_vi.spice` | 0.5 V across Rref, regular-VT pass devices with Miller compensation, bias sinks, buffered vcm with its feedback pin vcmfb and a pull-up on its own diode, vmid divider, start-up |
 | `clockgen` | `blocks/clockgen.spice` | sky130_fd_sc_hd cells: phases, comparator clock, retiming flop, DAC window |
 | `modulator` | `blocks/modulator.spice` | the top level |
 | `selftest` | `rtl/selftest.sv` | the self-test counter: TEST_EN synchroniser, 32 clocks skipped, 256 counted, window 152 to 168, count and pass shifted out on TEST_SDO |
@@ -176,19 +176,20 @@ integrator1 and dac_rtz. The other loop runs were not made on the extracted
 cells, because an extracted loop run takes more than twice the time of a
 schematic one and the whole set would take CI far past its time; `signoff/pending` says
 so.
-The benches feed the inputs through 500 Ohm a leg and the clock through 50 Ohm
+The benches feed the inputs through 500 Ohm a leg (the self-test bench also through 50 Ohm and 1 TOhm) and the clock through 50 Ohm
 with 1 ns edges into a clock buffer on vddd. The loop benches start from a
 supply ramp and release rst_n at 8 us through a buffer.
 
 | Bench | Deck | Figures |
 |---|---|---|
 | sine | whole loop, -3 dBFS 3.35 kHz starting at 44 degrees so that both peaks are counted, 514 clocks, tone fitted over 448 | tone_dbfs, ones_density, swing_low_pct, swing_high_pct, analog_power_mw, wrong_decisions, dout_glitches, drift of the DAC's filtered bias lines |
-| dc | whole loop, +0.25 of full scale, 64 clocks then 256 counted | ones_density, y1_mean_mv, wrong_decisions, dout_glitches, line drift |
-| selftest | whole loop in test mode for 370 clocks with -0.25 of full scale on the pins, the logic in d_cosim from a seeded random state, TEST_EN after 50.37 clocks | count, pass (decoded from TEST_SDO and TEST_DONE), y1_mean_mv, wrong_decisions, dout_glitches, line drift |
-| ota1 | integrator1 with its DAC dumped, loaded by the adder and integrator2 held in phase 1, Tian probe at fbp/fbn, 10 mV step on vmid | pm_deg, cm_overshoot_pct, gbw_mhz, dc_gain_db |
+| dc | whole loop, +0.25 of full scale, 64 clocks then 256 counted | ones_density, y1_mean_mv, a1_dac (the first integrator's DAC step fitted clock by clock) with its residual, wrong_decisions, dout_glitches, line drift |
+| selftest | whole loop in test mode for 370 clocks with -0.25 of full scale on the pins, the logic in d_cosim from a seeded random state, TEST_EN after 50.37 clocks | count, pass (decoded from TEST_SDO and TEST_DONE), y1_mean_mv, the virtual grounds' common mode and the pins' currents, wrong_decisions, dout_glitches, line drift |
+| ota1 | integrator1 with its DAC dumped, loaded by the adder and integrator2 held in phase 1, Tian probe at fbp/fbn, 10 mV step on vmid | pm_deg, cm_overshoot_pct, gbw_mhz, dc_gain_db, saturation margins of the input pair and both tails |
 | settle | integrator2 with clockgen, adder and comparator, one 0.4 V output step | settle_ns, overshoot_pct, cm_error_mv |
-| noise | integrator1 `.noise` with the DAC dumped and integrator2 as load, plus the DAC and reference current noise into nodes held at 0.6 V, integrated over exactly 20 Hz to 10 kHz | noise_uv and each source's share, the DAC's Vds and filter offsets |
-| vref | vref_vi from a 10 us supply ramp on the real DAC, integrator1 and integrator2, 10 mV step on vref, 150 uA load steps on vcm, Tian probe on vcmfb | startup_us (on the DAC's current), idac_overshoot_pct, overshoot_pct, vcm_shift_mv, vcm_pm_deg |
+| noise | integrator1 `.noise` with the DAC dumped and integrator2 as load, plus the DAC and reference current noise into nodes held at 0.6 V, integrated over exactly 20 Hz to 10 kHz | noise_uv and each source's share, with 4kTG of each filtered line's conductance (found by a current injected into the line) as its own share, the DAC's Vds and filter offsets |
+| vref | vref_vi from a 10 us supply ramp on the real DAC, integrator1 and integrator2, 10 mV step on vref, 150 uA load steps on vcm, Tian probe on vcmfb | startup_us (on the DAC's current), idac_overshoot_pct, overshoot_pct, vcm_shift_mv, vcm_pm_deg, reference error, saturation margins of the reference pair, its tail and the buffer's pull-up |
+| lines | vref_vi, dac_rtz switching on the clock block's windows into integrator1, each filtered bias line held at its diode's voltage and 2 mV either side over a few clocks, and a reset release | Idac shift where each line's conduction balances and where the release leaves it, release time, saturation margins of the DAC's units, cascodes (also on the virtual ground's dips at the DAC's edges) and bias devices |
 | timing | clockgen, the comparator behind the adder, dac_rtz and integrator2 on their phases, 4 clocks | decision, DOUT, non-overlap and bottom-plate margins |
 | model | command: the model's block decks (`benches/model/`, plus the noise, timing and settle decks), the dc deck again on transistors, then `oromixedloop.model` | sndr_db (worse of 3.35 kHz and 1.0034 kHz at -3 dBFS, 2^20 clocks), sndr_decimated_db, density_error, overload, swings, recovery, sndr_resonator_db |
 | logic | command: `tests/logic/bench.cpp` in Verilator on bit streams of the ideal loop with counts 140 to 180, then `tests/logic/reset_tb.sv` in Icarus | failures, frames, checks, unknown_outputs |
@@ -199,7 +200,7 @@ more than 1 mV at the comparator's clock edge, and `dout_glitches` counts
 changes of DOUT outside 0.5 to 12 ns after a rising CLK, where the retiming
 flop's state flipped inside one step. The loop decks run at reltol 3e-4 with
 trtol 23 (Newton iterations to 0.3 mV at the comparator's inputs, steps as
-at reltol 1e-3), `.option bypass=1` and a 5 ns step ceiling, and their clock
+at reltol 1e-3), without device bypass, and a 5 ns step ceiling, and their clock
 source has a breakpoint every 0.25 ns for 3 ns from each rising edge and for
 2 ns from each falling one, so that no time step spans the comparator's
 regeneration or flips the flop (`runs/decisions.md`).
@@ -234,10 +235,10 @@ the first virtual ground, not built) is printed beside the stretch row.
 | Patch | Slip | Caught by |
 |---|---|---|
 | `tests/faults/miller_quarter.patch` | OTA1's Miller capacitors entered and drawn at a quarter of their area | `ota1_pm` (with the layout rebuilt) |
-| `tests/faults/rs_legs_crossed.patch` | the second Rs units wired to the wrong virtual grounds in the layout | LVS in `signoff/core.toml` |
+| `tests/faults/rs_legs_crossed.patch` | the second Rs units wired to the other leg's series switch in the layout | LVS in `signoff/core.toml` |
 | `tests/faults/adder_r2_three_units.patch` | the adder's R2 built of three units a leg, not six | `sndr` in the model (62.40 dB at ss_cold, 63.06 dB at ss_hot, faults check of the CI run of e35c33b) |
 | `tests/faults/pass_high_exclusive.patch` | the window's upper edge compared with `<` | `logic_bench` |
-| `tests/faults/tie_enable_inverted.patch` | the input ties enabled through an inverter | `selftest_count`, release bar only (count 130 at tt, `runs/faults.md`) |
+| `tests/faults/tie_enable_inverted.patch` | the input isolation's enable inverted, so the series switches close in test mode | `selftest_count`, release bar only (count 129 at tt, `runs/faults.md`) |
 
 ### Simulation cost
 
