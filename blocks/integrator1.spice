@@ -18,6 +18,13 @@ XMSN rsn_end test_mode_b vgn vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8
 * Rs ends to vcm, 0.2 to 0.7 kOhm
 XMTP rsp_end test_mode vcm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMTN rsn_end test_mode vcm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 1 MOhm bleeds across the series switches
+* While the supply ramps the switches are still off, and with nothing but junctions on the
+* virtual grounds a mismatch sample took steps of 0.2 ps for its first microseconds. In test mode
+* the Rs ends sit within about 5 mV of vcm, so a bleed passes about 5 nA of the pins' current,
+* under 0.1 % of the test unit's 7.8 uA.
+XRBP rsp_end vgp vss sky130_fd_pr__res_high_po_0p35 l=1004
+XRBN rsn_end vgn vss sky130_fd_pr__res_high_po_0p35 l=1004
 * virtual-ground common mode in test mode, 14 to 40 kOhm to vcm
 * Nothing else holds it while the series switches are open, and the DAC's source and sink
 * differ by about 0.4%, which would move it by about 0.7 mV/us.

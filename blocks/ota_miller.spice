@@ -39,10 +39,10 @@ XM8 outn ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=133.3 l=2 nf=12 ad=19.33 
 XM7C outp cmfb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=53.3 l=1 nf=6 ad=7.729 as=10.305 pd=55.04 ps=73.39
 XM8C outn cmfb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=53.3 l=1 nf=6 ad=7.729 as=10.305 pd=55.04 ps=73.39
 
-* Miller compensation, Cc 2.6 pF and Rz 1.5 kOhm
+* Miller compensation, Cc 2.6 pF and Rz 2 kOhm
 * Cc is two 25.41 um units, because the kit's MIM generator draws 30 um at most.
-XRZ1 outp zp vss sky130_fd_pr__res_high_po_1p41 l=5.3
-XRZ2 outn zn vss sky130_fd_pr__res_high_po_1p41 l=5.3
+XRZ1 outp zp vss sky130_fd_pr__res_high_po_1p41 l=7.07
+XRZ2 outn zn vss sky130_fd_pr__res_high_po_1p41 l=7.07
 XCC1 zp d1n sky130_fd_pr__cap_mim_m3_1 w=25.41 l=25.41 m=2
 XCC2 zn d1p sky130_fd_pr__cap_mim_m3_1 w=25.41 l=25.41 m=2
 

@@ -48,7 +48,7 @@ proc riser {net x y from} {
 }
 
 # tracks from the bottom of each channel
-set lower {vss vdda vgp vgn tail d1n d1p cm1 t2 outp outn ibota vbn}
+set lower {vss vdda vgp vgn rsp_end rsn_end tail d1n d1p cm1 t2 outp outn ibota vbn}
 set upper {vss vdda inp inn rref_a rref_b rsp_end rsn_end test_mode test_mode_b vcm vmid ibota
            tail vbn d1n d1p cm1 zp zn outp outn cms cmfb cmx ctail vgp vgn fbn fbp}
 set ports {inp inn vgp vgn outp outn fbp fbn test_mode vcm vmid ibota rref_a rref_b vdda vss}
@@ -357,6 +357,9 @@ set pattern {vss}
 for {set k 0} {$k < 32} {incr k} {lappend pattern vbn t2 vbn vss}
 fet xm16 sky130::sky130_fd_pr__nfet_01v8 10 1 $pattern vss
 
+# bleeds across the series switches, at the end of row A for want of room in row B
+snake xrbp 1004 40 rsp_end vgp
+snake xrbn 1004 40 rsn_end vgn
 set row_a_right $cursor
 
 # Row B: resistors, small capacitors, bias and common-mode devices
@@ -388,7 +391,7 @@ snake xrl1 1004 20 d1n cm1
 snake xrl2 1004 20 d1p cm1
 snake xrcm1 602.1 12 outp cms
 snake xrcm2 602.1 12 outn cms
-resistors xrz 5.3 {outp outn} {zp zn} {}
+resistors xrz 7.07 {outp outn} {zp zn} {}
 
 mim xcl1 14 d1n cm1
 mim xcl2 14 d1p cm1
