@@ -55,6 +55,24 @@ effect lifts the tail, and the loads are W = 150, which lowers d1 to about
 The ota1 bench prints the Vds - Vdsat of the pair and of both tails, and rows
 hold each at 50 mV or more.
 
+**Phase margin of 55.9 degrees on the extraction at ff_hot.** The dummy Ci
+columns and the bleeds below added load on the drawn integrator, and the
+extracted ota1 bench read 55.9 degrees at ff_hot with Rz = 1.5 kOhm against
+71.7 on the schematic. Rz = 2 kOhm gives 58.1 degrees there, and 2.5 kOhm
+fell to 54.1 at ff_cold, so 2 kOhm stays (core configuration's ota1 bench at
+the five corners, on the working tree after commit 6098fd2).
+
+**Mismatch samples took twice the CPU of a nominal run.** In the CI run of
+commit 53794cf the dc runs with mismatch had used 46 minutes of CPU and were
+still running when the nominal tt run had finished in 22. Over the first
+microseconds of the supply ramp a sample took 3,910 time points in 0.4 us,
+down to 0.2 ps, where the nominal run took 288. With the new input switches
+off at low supply, the virtual grounds hung on junctions alone. The old
+integrator, and the new one with a resistor across each series switch, took
+273 to 303 points. Each switch now has a 1 MOhm bleed across it, which holds
+the virtual grounds on Rs while the supply ramps and passes under 0.1 % of
+the test current in test mode.
+
 DAC
 ---
 
