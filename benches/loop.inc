@@ -1,16 +1,18 @@
 * Supplies, reference, clock, reset, source impedance and DOUT load of the whole-loop benches,
 * and their simulator settings
 
-* reltol 3e-4 with trtol 23: the Newton iterations resolve node voltages to 3e-4 (0.3 mV at the
+* reltol 3e-4 with trtol 60: the Newton iterations resolve node voltages to 3e-4 (0.3 mV at the
 * comparator's 0.9 V inputs), where reltol 1e-3 let a decision go against 1.2 mV, while the
-* truncation-error test stays as loose as reltol 1e-3's. The clock source's breakpoints below
-* cap the steps through the comparator's edge, and the 5 ns ceiling of each deck's tran line
-* keeps the step into each clock edge short, because after a 17 ns step the retiming flop's
-* output flipped in the first step of the edge (runs/decisions.md).
+* truncation-error test is looser than reltol 1e-3's. The clock source's breakpoints below cap
+* the steps through the comparator's edge and into each rising edge, and each deck's tran line
+* caps every step at 10 ns. At ff_cold, trtol 60 with a 10 ns ceiling took 25 % less CPU than
+* trtol 23 with 5 ns; without the breakpoints before the rising edge, the retiming flop's output
+* flipped twice in a long step into the edge, and with a 20 ns ceiling the DAC step's fit
+* residual grew from 0.08 to 0.75 mV (runs/ci_time.md, attempt 3).
 * Device bypass stays off. It reuses a device's last charges while its voltages move less than
 * the tolerance, and the DAC's filtered bias lines, which only junctions hold, integrated those
 * errors into a drift of 3 to 6 mV over a dc run. A cut of the dc deck took no more CPU without it.
-.option klu reltol=3e-4 trtol=23
+.option klu reltol=3e-4 trtol=60
 
 * supply ramp from zero, so no latch or integrator starts from a solved operating point
 vdda vdda 0 pwl(0 0 2u {vdd})
@@ -27,11 +29,12 @@ rrefsrc vrefsrc vref 1k
 * or the falling edge exceeds 0.25 ns. With a 0.5 ns step across the comparator's edge at
 * ff_cold the flop kept the previous decision, and with points only every 0.5 ns after the
 * rising edge the flop's output flipped in a 0.32 ns step across a falling edge at ff_cold
-* (runs/decisions.md).
+* (runs/decisions.md). The points 1 and 0.5 ns before each rising edge keep the step into it
+* at 0.5 ns or less.
 vclk clksrc 0 pwl(0 0 0.25n {vdd/4} 0.5n {vdd/2} 0.75n {3*vdd/4} 1n {vdd} 1.25n {vdd} 1.5n {vdd}
 + 1.75n {vdd} 2n {vdd} 2.25n {vdd} 2.5n {vdd} 2.75n {vdd} 3n {vdd}
 + 195.3125n {vdd} 195.5625n {3*vdd/4} 195.8125n {vdd/2} 196.0625n {vdd/4} 196.3125n 0
-+ 196.5625n 0 196.8125n 0 197.3125n 0 390.625n 0) r=0
++ 196.5625n 0 196.8125n 0 197.3125n 0 389.625n 0 390.125n 0 390.625n 0) r=0
 rclk clksrc clkpad 50
 xclkpad clkpad 0 0 vddd vddd clk sky130_fd_sc_hd__clkbuf_4
 

@@ -11,8 +11,8 @@ vtest test_mode 0 0
 
 .control
 save v(clk) v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.clkc) v(xdut.qp) v(xdut.qn)
-* the 5 ns step ceiling goes with the simulator settings of loop.inc
-tran 0.5n 126u 0 5n
+* the 10 ns step ceiling goes with the simulator settings of loop.inc
+tran 0.5n 126u 0 10n
 set wr_singlescale
 set wr_vecnames
 wrdata loop.txt v(clk) v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.clkc) v(xdut.qp) v(xdut.qn)

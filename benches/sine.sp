@@ -11,8 +11,8 @@ vtest test_mode 0 0
 
 .control
 save v(clk) v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.clkc) v(xdut.qp) v(xdut.qn) v(vdda) i(vdda) v(xdut.xdac.vbp_filtered) v(xdut.xdac.vbn_filtered) v(xdut.xdac.vbnc_filtered)
-* the 5 ns step ceiling goes with the simulator settings of loop.inc
-tran 0.5n 201u 0 5n
+* the 10 ns step ceiling goes with the simulator settings of loop.inc
+tran 0.5n 201u 0 10n
 * drift of the DAC's filtered bias lines over the counted clocks, 5 us averages at both ends
 meas tran vbp_start avg v(xdut.xdac.vbp_filtered) from=26u to=31u
 meas tran vbp_end avg v(xdut.xdac.vbp_filtered) from=196u to=201u
