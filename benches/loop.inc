@@ -1,18 +1,19 @@
 * Supplies, reference, clock, reset, source impedance and DOUT load of the whole-loop benches,
 * and their simulator settings
 
-* reltol 3e-4 with trtol 60: the Newton iterations resolve node voltages to 3e-4 (0.3 mV at the
+* reltol 3e-4 with trtol 23: the Newton iterations resolve node voltages to 3e-4 (0.3 mV at the
 * comparator's 0.9 V inputs), where reltol 1e-3 let a decision go against 1.2 mV, while the
-* truncation-error test is looser than reltol 1e-3's. The clock source's breakpoints below cap
-* the steps through the comparator's edge and into each rising edge, and each deck's tran line
-* caps every step at 10 ns. At ff_cold, trtol 60 with a 10 ns ceiling took 25 % less CPU than
-* trtol 23 with 5 ns; without the breakpoints before the rising edge, the retiming flop's output
-* flipped twice in a long step into the edge, and with a 20 ns ceiling the DAC step's fit
-* residual grew from 0.08 to 0.75 mV (runs/ci_time.md, attempt 3).
+* truncation-error test stays as loose as reltol 1e-3's. The clock source's breakpoints below
+* cap the steps through the comparator's edge and into each rising edge, and each deck's tran
+* line caps every step at 10 ns. Without the breakpoints before the rising edge, a long step
+* into the edge let the retiming flop's output flip (runs/decisions.md, and runs/ci_time.md,
+* attempt 3, with a 10 ns ceiling). At trtol 60 the
+* comparator's regeneration took 0.1 ns steps and decided against 1.4 mV in a self-test run
+* (runs/ci_time.md, attempt 3).
 * Device bypass stays off. It reuses a device's last charges while its voltages move less than
 * the tolerance, and the DAC's filtered bias lines, which only junctions hold, integrated those
 * errors into a drift of 3 to 6 mV over a dc run. A cut of the dc deck took no more CPU without it.
-.option klu reltol=3e-4 trtol=60
+.option klu reltol=3e-4 trtol=23
 
 * supply ramp from zero, so no latch or integrator starts from a solved operating point
 vdda vdda 0 pwl(0 0 2u {vdd})

@@ -35,9 +35,9 @@ cdone test_done 0 5p
 save v(clk) v(test_sdo) v(test_done) v(test_mode) v(xdut.y1p) v(xdut.y1n) v(xdut.vgp) v(xdut.vgn) v(xdut.vcm) i(vsp) i(vsn) v(dout) v(xdut.clkc) v(xdut.qp) v(xdut.qn) v(xdut.xdac.vbp_filtered) v(xdut.xdac.vbn_filtered) v(xdut.xdac.vbnc_filtered)
 * The bridges of the co-simulated logic would cut trtol to 1 for the whole circuit and
 * take four times the time points; they carry only logic levels, so the analog circuit keeps
-* the trtol of loop.inc. A 60 us cut of this deck at tt took 790 s of CPU with the simulator's
-* default of 7 and a 5 ns ceiling, and 451 s with 60 and 10 ns (runs/ci_time.md, attempt 3).
-set xtrtol=60
+* the trtol of loop.inc. With the simulator's default of 7 and a 5 ns ceiling a cut of this
+* deck took 56 % more Newton iterations (runs/ci_time.md, attempt 3).
+set xtrtol=23
 * the 10 ns step ceiling goes with the simulator settings of loop.inc
 tran 0.5n 144.53u 0 10n
 * drift of the DAC's filtered bias lines over the counted clocks, 5 us averages at both ends
