@@ -105,7 +105,8 @@ simulator's 7. Side by side, on a machine slower that hour than in the runs abov
 |---|---|---|---|
 | dc, tt, 56 us, trtol 23, 5 ns (as before) | 465 s | 40,725 | 173,139 |
 | dc, tt, 56 us, trtol 23, 10 ns, breakpoints before the rising edge | 442 s | 37,563 | 163,214 |
-| selftest, tt, 60 us, xtrtol 23, 10 ns, breakpoints (earlier batch: xtrtol 7, 5 ns, 68,230 points and 276,086 iterations) | 492 s | 40,309 | 176,545 |
+| selftest, tt, 60 us, xtrtol 7, 5 ns (as before) | 723 s | 68,230 | 276,086 |
+| selftest, tt, 60 us, xtrtol 23, 10 ns, breakpoints before the rising edge | 492 s | 40,309 | 176,545 |
 
-The CPU of one run on this machine varied by a factor of 1.6 between hours for the same deck, so
-the iteration counts are the measure that carries over.
+The same tt cut took 372 s in the first batch and 465 s in this one, so the iteration counts are
+the measure that carries over between hours.
