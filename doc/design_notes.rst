@@ -398,3 +398,18 @@ inputs, the size of the error. The loop decks now run at reltol 3e-4 with
 trtol 23: the Newton iterations resolve 0.3 mV, and the truncation-error
 test, which sets the steps, stays as loose as at reltol 1e-3
 (``runs/decisions.md``).
+
+**CI past its limit with five corners.** The CI run of 7aac598 did not end
+within CI's 120 minutes. Two causes added to the fifth corner and the new
+self-test runs. The loop decks had run without device bypass since the DAC's
+lines were mended (23 % more CPU a run), and the self-test deck ran at the
+simulator's trtol of 7, because its co-simulation bridges override the trtol
+of ``loop.inc``; a self-test cut took 56 % more Newton iterations than at 23.
+The self-test deck now sets ``xtrtol`` to 23, and every loop deck takes a 10 ns
+step ceiling with clock breakpoints 1 and 0.5 ns before each rising edge,
+which alone removed the DOUT glitches that a 10 ns ceiling brought at ff_cold.
+A looser truncation test (trtol 60) saved another fifth of the CPU, but in a
+self-test run at tt it let one 0.1 ns step carry the comparator's
+regeneration the wrong way against +1.4 mV. The same run continued with
+breakpoints every 0.1 ns through the regeneration decided right, at 26 % more
+CPU, so trtol stays at 23 (``runs/ci_time.md``, attempt 3).
