@@ -110,3 +110,17 @@ simulator's 7. Side by side, on a machine slower that hour than in the runs abov
 
 The same tt cut took 372 s in the first batch and 465 s in this one, so the iteration counts are
 the measure that carries over between hours.
+
+## A clock block with fewer cells, measured and not taken
+
+The clock block holds 152 of the loop's MOSFETs. A version with 7 delay cells in place of 10
+(the late phases from their own gates on taps 2 and 5, the retiming flop on tap 5; branch `clk`,
+commit a339d97) met the four timing rows at ss_cold, ff_cold and the seven crossings, with 136
+MOSFETs. On the 56 us tt cut of the dc deck (trtol 60, 10 ns, breakpoints before the rising edge)
+it took 126,877 Newton iterations against 131,185 (3.3 % fewer) and 27,408 time points against
+28,103; two pairs of runs side by side gave 311 s against 302 s and 263 s against 291 s of CPU.
+The loop's breakpoints already fix the steps through the 3 ns after each rising edge, where the
+delay line switches, so few points go. The gain is inside the spread between runs, while the
+decision margin fell from 1.45 to 1.00 ns at ss_cold and the non-overlap from 0.74 to 0.61 ns at
+ff_cold, so the block stays as it was. A six-cell line put the flop's clock 0.1 ns after the
+decision at fs_cold.
