@@ -200,10 +200,12 @@ more than 1 mV at the comparator's clock edge, and `dout_glitches` counts
 changes of DOUT outside 0.5 to 12 ns after a rising CLK, where the retiming
 flop's state flipped inside one step. The loop decks run at reltol 3e-4 with
 trtol 23 (Newton iterations to 0.3 mV at the comparator's inputs, steps as
-at reltol 1e-3), without device bypass, and a 5 ns step ceiling, and their clock
+at reltol 1e-3), without device bypass, and a 10 ns step ceiling, and their clock
 source has a breakpoint every 0.25 ns for 3 ns from each rising edge and for
-2 ns from each falling one, so that no time step spans the comparator's
-regeneration or flips the flop (`runs/decisions.md`).
+2 ns from each falling one, and two 1 and 0.5 ns before each rising edge, so
+that no time step spans the comparator's regeneration or flips the flop
+(`runs/decisions.md`, `runs/ci_time.md`). The self-test deck holds its analog
+part at the same trtol under the co-simulation's bridges (`xtrtol`).
 
 The noise figure is an estimate from `.noise`, because ngspice has no periodic
 noise analysis. The binding figure counts the DAC and reference current noise

@@ -280,3 +280,23 @@ steady range (-0.41 to +0.40 V) by 12 us, y2 within -0.13 to +0.16 V, with no
 start-up excursion. The DAC's filtered bias lines, now behind regular-VT
 pseudo-resistors, moved 0.09 to 3.4 mV over the counted clocks of the four
 dc corners, against 0.3 to 4.9 mV with the lvt ones in the run of ac2c729.
+
+## 2026-12-22, CI run of commit 53794cf, stopped
+
+`.ci/run` in a clean clone of 53794cf, the first with five corners, was stopped after about 72
+minutes. The four dc runs with mismatch had each used 46 minutes of CPU and were still in their
+supply ramp, where the nominal dc run at tt had ended in 22 minutes of wall time. The core
+configuration had ended SIGNOFF OPEN on its held rows: ota1_pm on extraction 56.97 deg at ff_hot
+(Rz was 1.5 kOhm then), noise 6.75 uV at ss_hot with the lines' 4kTG share, and in the extracted
+dc run at tt a1_dac 0.23841 and ones density 0.6211. The mismatch samples' slowness came from the
+first integrator's input switches, which hang the virtual grounds on junctions while the supply
+ramps; 1 MOhm bleeds across them brought a sample back to the nominal run's time points
+(`runs/ci_time.md`, attempt 2, commit c8e34d1).
+
+## 2026-12-22, CI of commit 7aac598, past its limit
+
+The project's CI of 7aac598 did not finish within its 7,200 s. It was still in
+`signoff run signoff/oromixedloop.toml` when it was stopped, so no verdict or figure came from it.
+The self-test deck, with fourteen runs in CI, was running at the simulator's trtol of 7 under
+its co-simulation bridges, and the loop decks without device bypass; `runs/ci_time.md`, attempt
+3, has the cuts that were measured after it.
