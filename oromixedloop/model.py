@@ -579,7 +579,10 @@ def noise_terms(folder):
     integrator = read_table(folder / "noise_integrator.txt", ["frequency", "inoise_spectrum", "onoise_spectrum"])
     dac = read_table(folder / "noise_dac.txt", ["frequency", "onoise_spectrum"])
     resistance = noise.read_values(folder / "noise_input.txt").get("input_resistance", float("nan"))
-    figures = noise.input_referred(noise.read_values(folder / "noise_op.txt"), integrator, dac, resistance)
+    cells = folder.parent / "cells.spice"
+    switches = noise.switch_instances(cells.read_text()) if cells.is_file() else frozenset()
+    figures = noise.input_referred(noise.read_values(folder / "noise_op.txt"), integrator, dac, resistance,
+                                   noise.read_lines(folder), noise.temperature_kelvin(), switches)
     if integrator["frequency"].shape != dac["frequency"].shape or np.any(integrator["frequency"] != dac["frequency"]):
         raise MeasurementError("the integrator's and the DAC's noise grids differ")
     referral = resistance / 2 * math.sqrt(noise.DAC_DUTY)

@@ -300,3 +300,15 @@ The project's CI of 7aac598 did not finish within its 7,200 s. It was still in
 The self-test deck, with fourteen runs in CI, was running at the simulator's trtol of 7 under
 its co-simulation bridges, and the loop decks without device bypass; `runs/ci_time.md`, attempt
 3, has the cuts that were measured after it.
+
+## 2026-12-22, CI run of commit 106c949
+
+`.ci/run` in a clean clone of 106c949 on the 8-core machine: exit 2 after about 139 minutes.
+`signoff/oromixedloop.toml` ended SIGNOFF FAIL: spec 72 of 74 items in 5,694 s, with every
+transistor row met at the five corners, and the model bench gave no value at any corner, so sndr
+and model_agreement had none and the adder fault could catch nothing (faults 2 of 3 in 797 s). The
+model's noise terms called the noise figure without the filtered lines' conductances, which the
+noise bench has needed since the lines' 4kTG share was added. Commit after 106c949 passes them, and
+the fixed reader gives 5.77 uV on that run's tt noise tables; the whole model bench was not rerun.
+`signoff/core.toml` ended SIGNOFF OPEN on its held rows. The noise stretch row read 6.75 uV at
+ss_hot. The loop runs took 750 to 1,400 s of CPU each.
