@@ -303,7 +303,7 @@ its co-simulation bridges, and the loop decks without device bypass; `runs/ci_ti
 
 ## 2026-12-22, CI run of commit 106c949
 
-`.ci/run` in a clean clone of 106c949 on the 8-core machine: exit 2 after about 139 minutes.
+`.ci/run` in a clean clone of 106c949 on the 8-core machine: exit 2 after about 110 minutes (07:22 to 09:12).
 `signoff/oromixedloop.toml` ended SIGNOFF FAIL: spec 72 of 74 items in 5,694 s, with every
 transistor row met at the five corners, and the model bench gave no value at any corner, so sndr
 and model_agreement had none and the adder fault could catch nothing (faults 2 of 3 in 797 s). The
