@@ -579,10 +579,7 @@ def noise_terms(folder):
     integrator = read_table(folder / "noise_integrator.txt", ["frequency", "inoise_spectrum", "onoise_spectrum"])
     dac = read_table(folder / "noise_dac.txt", ["frequency", "onoise_spectrum"])
     resistance = noise.read_values(folder / "noise_input.txt").get("input_resistance", float("nan"))
-    cells = folder.parent / "cells.spice"
-    switches = noise.switch_instances(cells.read_text()) if cells.is_file() else frozenset()
-    figures = noise.input_referred(noise.read_values(folder / "noise_op.txt"), integrator, dac, resistance,
-                                   noise.read_lines(folder), noise.temperature_kelvin(), switches)
+    figures = noise.run_figures(folder, folder.parent / "cells.spice")
     if integrator["frequency"].shape != dac["frequency"].shape or np.any(integrator["frequency"] != dac["frequency"]):
         raise MeasurementError("the integrator's and the DAC's noise grids differ")
     referral = resistance / 2 * math.sqrt(noise.DAC_DUTY)

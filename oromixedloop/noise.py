@@ -289,20 +289,24 @@ def read_lines(folder):
     return lines
 
 
+def run_figures(folder, netlist):
+    """The figures of a noise run's tables in folder, with the input switches found in the netlist file."""
+    switches = switch_instances(netlist.read_text()) if netlist.is_file() else frozenset()
+    return input_referred(
+        read_values(folder / "noise_op.txt"),
+        read_table(folder / "noise_integrator.txt", ["frequency", "inoise_spectrum", "onoise_spectrum"]),
+        read_table(folder / "noise_dac.txt", ["frequency", "onoise_spectrum"]),
+        read_values(folder / "noise_input.txt").get("input_resistance", float("nan")),
+        read_lines(folder),
+        temperature_kelvin(),
+        switches,
+    )
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    netlist = folder / "cells.spice"
     try:
-        switches = switch_instances(netlist.read_text()) if netlist.is_file() else frozenset()
-        figures = input_referred(
-            read_values(folder / "noise_op.txt"),
-            read_table(folder / "noise_integrator.txt", ["frequency", "inoise_spectrum", "onoise_spectrum"]),
-            read_table(folder / "noise_dac.txt", ["frequency", "onoise_spectrum"]),
-            read_values(folder / "noise_input.txt").get("input_resistance", float("nan")),
-            read_lines(folder),
-            temperature_kelvin(),
-            switches,
-        )
+        figures = run_figures(folder, folder / "cells.spice")
     except MeasurementError as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1

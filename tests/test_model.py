@@ -272,3 +272,32 @@ def test_ngspice_counts_each_run_alone(tmp_path):
     # the later one the sum of both. The ratio holds whatever else loads the machine, where the
     # seconds against the lone run do not.
     assert max(together) < 1.5 * min(together)
+
+
+def noise_run(tmp_path, monkeypatch, leave_out=None):
+    from test_noise import write_run
+
+    folder = tmp_path / "noise"
+    folder.mkdir()
+    write_run(folder, leave_out=leave_out)
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    return folder
+
+
+def test_noise_terms_carry_the_noise_benchs_figure(tmp_path, monkeypatch):
+    from oromixedloop import noise
+
+    folder = noise_run(tmp_path, monkeypatch)
+    terms = model.noise_terms(folder)
+    assert terms["noise_uv"] == pytest.approx(noise.run_figures(folder, tmp_path / "cells.spice")["noise_uv"], rel=1e-12)
+    # the lines' 4kTG share is part of the figure: with no lines read, no figure is made
+    monkeypatch.setattr(noise, "read_lines", lambda _: {})
+    with pytest.raises(MeasurementError):
+        model.noise_terms(folder)
+
+
+@pytest.mark.parametrize("name", ["noise_line_p.txt", "noise_lines.txt", "noise_op.txt"])
+def test_noise_terms_fail_on_a_missing_file(tmp_path, monkeypatch, name):
+    folder = noise_run(tmp_path, monkeypatch, leave_out=name)
+    with pytest.raises(MeasurementError):
+        model.noise_terms(folder)

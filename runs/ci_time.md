@@ -114,8 +114,8 @@ the measure that carries over between hours.
 ## A clock block with fewer cells, measured and not taken
 
 The clock block holds 152 of the loop's MOSFETs. A version with 7 delay cells in place of 10
-(the late phases from their own gates on taps 2 and 5, the retiming flop on tap 5; branch `clk`,
-commit a339d97) met the four timing rows at ss_cold, ff_cold and the seven crossings, with 136
+(the late phases from their own gates on taps 2 and 5, the retiming flop on tap 5, built on a
+working branch that was not kept, so its netlist is not in the history) met the four timing rows at ss_cold, ff_cold and the seven crossings, with 136
 MOSFETs. On the 56 us tt cut of the dc deck (trtol 60, 10 ns, breakpoints before the rising edge)
 it took 126,877 Newton iterations against 131,185 (3.3 % fewer) and 27,408 time points against
 28,103; two pairs of runs side by side gave 311 s against 302 s and 263 s against 291 s of CPU.
