@@ -96,7 +96,8 @@ alter vholdp dc = v(ibdac)
 alter vholdn dc = v(xdac.vbn)
 alter vholdc dc = v(xdac.vbnc)
 save v(rst_n) v(xdac.release_p) v(xdac.release_n) v(xdac.vbp_filtered) v(xdac.vbn_filtered) v(xdac.vbnc_filtered) v(ibdac) v(xdac.vbn) v(xdac.vbnc)
-tran 10n 18u 0 50n
+* 14 us: the loop benches count from 13 us after rst_n, and the capture is read in the last 1 us
+tran 10n 14u 0 50n
 wrdata lines_release.txt v(rst_n) v(xdac.release_p) v(xdac.release_n) v(xdac.vbp_filtered) v(xdac.vbn_filtered) v(xdac.vbnc_filtered) v(ibdac) v(xdac.vbn) v(xdac.vbnc)
 
 * Held runs: reset released, clock on, lines held through 1 Ohm

@@ -39,8 +39,11 @@ vclk clksrc 0 pwl(0 0 0.25n {vdd/4} 0.5n {vdd/2} 0.75n {3*vdd/4} 1n {vdd} 1.25n 
 rclk clksrc clkpad 50
 xclkpad clkpad 0 0 vddd vddd clk sky130_fd_sc_hd__clkbuf_4
 
-* power-on reset, released at 8 us once the reference has started
-vrst rstsrc 0 pwl(0 0 8u 0 8.002u {vdd})
+* power-on reset, released 10 us after the supply ramp: the reference may take that long to start
+* (vref_startup), and the DAC's bypasses capture its bias lines within 2 us of rst_n. Released
+* at 8 us, at ss_cold the lines were held 17 to 25 mV off their diodes, with Idac 6 % high
+* for the seconds that the pseudo-resistors take to pull them back (design notes).
+vrst rstsrc 0 pwl(0 0 12u 0 12.002u {vdd})
 rrst rstsrc rstpad 100
 xrstpad rstpad 0 0 vddd vddd rst_n sky130_fd_sc_hd__buf_2
 

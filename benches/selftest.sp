@@ -32,7 +32,7 @@ csdo test_sdo 0 5p
 cdone test_done 0 5p
 
 .control
-save v(clk) v(test_sdo) v(test_done) v(test_mode) v(xdut.y1p) v(xdut.y1n) v(xdut.vgp) v(xdut.vgn) v(xdut.vcm) i(vsp) i(vsn) v(dout) v(xdut.clkc) v(xdut.qp) v(xdut.qn) v(xdut.xdac.vbp_filtered) v(xdut.xdac.vbn_filtered) v(xdut.xdac.vbnc_filtered)
+save v(clk) v(test_sdo) v(test_done) v(test_mode) v(xdut.y1p) v(xdut.y1n) v(xdut.vgp) v(xdut.vgn) v(xdut.vcm) i(vsp) i(vsn) v(dout) v(xdut.clkc) v(xdut.qp) v(xdut.qn) v(xdut.xdac.vbp_filtered) v(xdut.xdac.vbn_filtered) v(xdut.xdac.vbnc_filtered) v(xdut.ibdac) v(xdut.xdac.vbn) v(xdut.xdac.vbnc)
 * The bridges of the co-simulated logic would cut trtol to 1 for the whole circuit and
 * take four times the time points; they carry only logic levels, so the analog circuit keeps
 * the trtol of loop.inc. With the simulator's default of 7 and a 5 ns ceiling a cut of this
@@ -51,6 +51,15 @@ meas tran vbnc_start avg v(xdut.xdac.vbnc_filtered) from=26u to=31u
 meas tran vbnc_end avg v(xdut.xdac.vbnc_filtered) from=139.5u to=144.5u
 let vbnc_drift_mv = 1000*(vbnc_end - vbnc_start)
 print vbp_drift_mv vbn_drift_mv vbnc_drift_mv
+* each filtered line against its diode at the end of the counted clocks: what the reset release
+* captured plus what drifted since, the error that the units carry
+meas tran vbp_diode_end avg v(xdut.ibdac) from=139.5u to=144.5u
+meas tran vbn_diode_end avg v(xdut.xdac.vbn) from=139.5u to=144.5u
+meas tran vbnc_diode_end avg v(xdut.xdac.vbnc) from=139.5u to=144.5u
+let vbp_offset_mv = 1000*(vbp_end - vbp_diode_end)
+let vbn_offset_mv = 1000*(vbn_end - vbn_diode_end)
+let vbnc_offset_mv = 1000*(vbnc_end - vbnc_diode_end)
+print vbp_offset_mv vbn_offset_mv vbnc_offset_mv
 let y1 = v(xdut.y1p) - v(xdut.y1n)
 meas tran y1_mean avg y1 from=40u to=130u
 let y1_mean_mv = y1_mean*1000

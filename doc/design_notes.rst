@@ -135,7 +135,32 @@ the N line's lvt bypass still conducted (dc deck with the DAC's bias nodes
 saved, commit fe2c843, build/scratch/dcx_tt and dcx_ffhot). Each bypass gate now ramps through an
 RC of its own from rst_n (0.95 MOhm and 3.6 pF at tt), and both gates are
 within 0.2 V of their rails 6.0 to 9.5 us after rst_n at the five corners
-(lines bench, commit 6fec7ba), before the loop benches start counting 17 us after it.
+(lines bench, commit 6fec7ba), before the loop benches start counting 13 us after it.
+
+**Lines captured while the reference was still starting.** The model
+bench's transistor dc run at ss_cold counted 156 ones in 256 clocks where the
+model, from the same start, counted 159 (model_agreement 0.0117, limit 0.01,
+in the project's CI of eb39632 and again in a run of the model bench at
+ss_cold on d2c5329). A clock-by-clock fit of that run's y1 gave a DAC step of
+0.2104 against the model's 0.1944, with the input step equal to the model's
+(0.0467 and 0.0467). The timing bench with sense sources on the DAC's outputs
+gave 23.8 pC a clock at ss_cold, 7 % above the DC current of the model's DAC
+run times the window, and 24.3 pC at tt, equal to it (scratch decks
+build/scratch runs, not kept). The DAC's bias lines explained it. The loop
+benches released rst_n at 8 us, 6 us after the supply ramp, while the
+reference's start-up row allows 10 us and at ss_cold ibdac was still rising
+from 0.51 V to its 0.644 V until about 10 us. The bypasses weaken within
+about a microsecond of rst_n at ss_cold, where the NMOS bypass has little
+gate drive over a 0.64 V line, so the lines were held at vbp 0.622 V against
+0.644 V, vbn +25 mV and vbnc +17 mV, and the pseudo-resistors return them
+only over seconds. The loop benches now release rst_n at 12 us, 10 us after
+the ramp, and the datasheet asks for that. The same run of the model bench at
+ss_cold then read the lines within 0.12 mV of their diodes, a DAC step of
+0.1943 against 0.1944, and 159 ones from both (density_error 0). Every loop
+run now prints each line's offset from its diode at the end of the counted
+clocks, and rows hold it to the drift rows' share of the 0.5 % budget. A
+bypass that tracks to the end of the reference's start-up whatever the
+reset's timing (a release gated by a bias-ready detector) was not built.
 
 Pumping needs a conduction path that rectifies, because a charge-conserving
 device model returns every charge each period. The lines bench holds each

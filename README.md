@@ -178,7 +178,8 @@ schematic one and the whole set would take CI far past its time; `signoff/pendin
 so.
 The benches feed the inputs through 500 Ohm a leg (the self-test bench also through 50 Ohm and 1 TOhm) and the clock through 50 Ohm
 with 1 ns edges into a clock buffer on vddd. The loop benches start from a
-supply ramp and release rst_n at 8 us through a buffer.
+supply ramp and release rst_n at 12 us through a buffer, 10 us after the
+ramp, the longest start-up that the reference may take (vref_startup).
 
 | Bench | Deck | Figures |
 |---|---|---|
