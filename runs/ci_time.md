@@ -124,3 +124,21 @@ delay line switches, so few points go. The gain is inside the spread between run
 decision margin fell from 1.45 to 1.00 ns at ss_cold and the non-overlap from 0.74 to 0.61 ns at
 ff_cold, so the block stays as it was. A six-cell line put the flop's clock 0.1 ns after the
 decision at fs_cold.
+
+## Gear integration, measured and not taken
+
+The dc deck of commit 633ec82 (rst_n at 12 us) was cut at 56 us and run at ff_cold and ss_hot
+with the trapezoidal rule of `loop.inc` and with `method=gear` added to its option line, four
+runs side by side with one thread each, from the decks that `signoff sim` composed (scratch
+folder build/scratch/gear, not kept). The figures are `oromixedloop.bitstream`'s over the 75
+counted clocks that each cut holds.
+
+| Corner, method | CPU (user) | Analysis time | a1_dac | Fit residual | Wrong decisions | DOUT glitches |
+|---|---|---|---|---|---|---|
+| ff_cold, trapezoidal | 501 s | 434 s | 0.31359 | 0.045 mV | 0 | 0 |
+| ff_cold, gear | 557 s | 464 s | 0.31374 | 0.012 mV | 0 | 0 |
+| ss_hot, trapezoidal | 437 s | 375 s | 0.18509 | 0.069 mV | 0 | 0 |
+| ss_hot, gear | 546 s | 463 s | 0.18495 | 0.013 mV | 0 | 0 |
+
+Gear's residual is four to five times smaller, but it costs 11 % more CPU at ff_cold and 25 % at
+ss_hot, so the decks keep the trapezoidal rule.
