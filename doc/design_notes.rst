@@ -146,7 +146,7 @@ ss_cold on d2c5329). A clock-by-clock fit of that run's y1 gave a DAC step of
 (0.0467 and 0.0467). The timing bench with sense sources on the DAC's outputs
 gave 23.8 pC a clock at ss_cold, 7 % above the DC current of the model's DAC
 run times the window, and 24.3 pC at tt, equal to it (scratch decks
-build/scratch runs, not kept). The DAC's bias lines explained it. The loop
+outside the project, not kept). The DAC's bias lines explained it. The loop
 benches released rst_n at 8 us, 6 us after the supply ramp, while the
 reference's start-up row allows 10 us and at ss_cold ibdac was still rising
 from 0.51 V to its 0.644 V until about 10 us. The bypasses weaken within

@@ -129,8 +129,8 @@ decision at fs_cold.
 
 The dc deck of commit 633ec82 (rst_n at 12 us) was cut at 56 us and run at ff_cold and ss_hot
 with the trapezoidal rule of `loop.inc` and with `method=gear` added to its option line, four
-runs side by side with one thread each, from the decks that `signoff sim` composed (scratch
-folder build/scratch/gear, not kept). The figures are `oromixedloop.bitstream`'s over the 75
+runs side by side with one thread each, from the decks that `signoff sim` composed (in a scratch
+folder outside the project, not kept). The figures are `oromixedloop.bitstream`'s over the 75
 counted clocks that each cut holds.
 
 | Corner, method | CPU (user) | Analysis time | a1_dac | Fit residual | Wrong decisions | DOUT glitches |
