@@ -28,13 +28,13 @@ and 3, cut down to second order and one bit.
 
 ## Results
 
-Figures from `.ci/run` in a clean clone of commit e35c33b (recorded in
+Figures from `.ci/run` in a clean clone of commit 5a41914 (recorded in
 `runs/signoff.md`; its reports are `build/signoff/core/spec/table.md` and
 `build/signoff/oromixedloop/spec/table.md`, and `doc/datasheet.rst` is made
 from them). `signoff/oromixedloop.toml` ended SIGNOFF PASS. `signoff/core.toml`
-ended SIGNOFF OPEN, only because signoff holds four of its rows open (noise,
-and the extracted dc run's density, decisions and glitches) while their
-benches also hold undrawn blocks. Rows marked extracted come from
+ended SIGNOFF OPEN, only because signoff holds five of its rows open (noise,
+and the extracted dc run's density, decisions, glitches and DAC step) while
+their benches also hold undrawn blocks. Rows marked extracted come from
 `signoff/core.toml`, which simulates integrator1 and dac_rtz from their
 extracted layouts (capacitance only); model rows come from the behavioural
 model with block parameters simulated on the schematics at that corner; every
@@ -42,31 +42,30 @@ other figure comes from transistor-level schematics with estimated wire loads.
 
 | Row | Limit | Worst | Where | From |
 |---|---|---|---|---|
-| SNDR, -3 dBFS, worse of 3.35 kHz and 1.0 kHz | 80 dB or more (86 stretch) | 86.16 dB | ss_hot (86.34 at ss_cold) | model |
-| Model against transistors, dc ones density | 0.01 or less | 0.0039 (one decision in 256) | ss_hot (0 at the other corners) | model and schematic |
-| Input-referred noise, 20 Hz to 10 kHz | 8 uV or less (5 stretch) | 6.06 uV | ss_hot | integrator1 and dac_rtz extracted (6.055 uV), `.noise` estimate (open in signoff only because the bench holds undrawn blocks) |
-| OTA1 phase margin in the integrator | 55 deg or more | 61.5 deg | ff_cold | extracted (72.8 deg on the schematic) |
-| Second integrator settling to 0.1 % of 0.4 V | 150 ns or less | 50.7 ns | ss_hot | schematic |
-| Ones density, +0.25 of full scale, 256 clocks | 0.595 to 0.655 | 0.6211 to 0.6250 | tt, ff_cold and tt sample 3 | schematic, every corner, four mismatch samples and both input common modes; 0.6211 at tt extracted |
-| Self-test count and pass bit | 152 to 168, 1 | 158 to 160, 1 | 158 at ss_hot, tt sample 4 and tt vicm 0.63 | schematic, every corner, four mismatch samples and both input common modes |
-| Analog power | 2.0 mW or less | 1.78 mW | tt | schematic |
-| Tone of a -3 dBFS 3.35 kHz input | -4.0 to -2.6 dBFS | -3.26 dBFS | tt | schematic |
-| Lowest and highest integrator output, -3 dBFS sine | 20 % or more, 80 % or less | 34.2 % and 67.1 % | ff_cold | schematic, every corner |
+| SNDR, -3 dBFS, worse of 3.35 kHz and 1.0 kHz | 80 dB or more (86 stretch) | 85.89 dB | ss_hot (86.05 at ss_cold) | model |
+| Model against transistors, dc ones density | 0.01 or less | 0 | every corner | model and schematic |
+| Input-referred noise, 20 Hz to 10 kHz | 8 uV or less (5 stretch) | 6.75 uV | ss_hot | integrator1 and dac_rtz extracted (6.748 uV on the schematic), with the filtered lines' 4kTG share; `.noise` estimate (open in signoff only because the bench holds undrawn blocks) |
+| OTA1 phase margin in the integrator | 55 deg or more | 58.1 deg | ff_hot | extracted (71.7 deg on the schematic) |
+| Second integrator settling to 0.1 % of 0.4 V | 150 ns or less | 50.6 ns | ss_hot | schematic |
+| Ones density, +0.25 of full scale, 256 clocks | 0.595 to 0.655 | 0.6211 | every run | schematic, every corner, four mismatch samples and both input common modes; 0.6211 at tt extracted |
+| Self-test count and pass bit | 152 to 168, 1 | 159 to 161, 1 | 159 at tt sample 4 | schematic, every corner, four mismatch samples, both input common modes, 50 Ohm a leg and undriven pins |
+| Analog power | 2.0 mW or less | 1.765 mW | tt | schematic |
+| Tone of a -3 dBFS 3.35 kHz input | -4.0 to -2.6 dBFS | -3.29 dBFS | tt | schematic |
+| Lowest and highest integrator output, -3 dBFS sine | 20 % or more, 80 % or less | 34.4 % and 68.8 % | ff_hot | schematic, every corner |
 | Decisions against the adder beyond the comparator's offset | 0 | 0 | every loop run | schematic; extracted at tt |
 | DOUT changes away from the retiming edge | 0 | 0 | every loop run | schematic; extracted at tt |
 | Self-test logic bench, reset test | 0 failures, 0 unknown outputs | 0, 0 | | Verilator, Icarus |
 | Self-test logic through OpenROAD | 0 violations, no negative slack | 0, setup 347.5 ns, hold 0.203 ns | fast corner | sky130hd flow, 5 % derate |
-| integrator1 and dac_rtz area | reported | 215,162 and 251,280 um2 | | drawn |
+| integrator1 and dac_rtz area | reported | 273,000 and 245,050 um2 | | drawn |
 
-The reference, vcm buffer, OTA2 and timing rows are met too; the datasheet
-lists every row with its least, typical and greatest figure. The items still
-open are on `signoff/pending`: the four rows that signoff holds open, two
-findings at the crossing corner ff, 1.7 V, 85 C with low passives (vcm shift
-7.57 mV against 5, OTA1 gain 48.5 dB, `runs/crossings.md`), the loop on the
-extracted cells beyond one dc run at tt, and the multibit DAC that the
-specification leaves for later. The noise at that crossing, 14.96 uV with
-lvt pseudo-resistors in the DAC's bias filters, reads 6.03 uV with the
-regular-VT ones now drawn.
+The reference, vcm buffer, OTA1 margin, DAC bias line, OTA2 and timing rows
+are met too; the datasheet lists every row with its least, typical and
+greatest figure. The items still open are on `signoff/pending`: the five rows
+that signoff holds open, two DAC margins at crossing corners outside the five
+sign-off corners (`runs/crossings.md`), the loop on the extracted cells beyond
+one dc run at tt, the specification's 30-minute aim for CI, the model's
+clock-by-clock fits and noise seeds, the datasheet's integration figures, and
+the multibit DAC that the specification leaves for later.
 
 ## Getting started
 
@@ -245,24 +244,43 @@ the first virtual ground, not built) is printed beside the stretch row.
 
 ### Simulation cost
 
-The CI run of commit e35c33b took 55.3 minutes on the 8-core machine (350
-minutes of CPU), against the 30 minutes that the specification aims CI at (`signoff/pending`, ci_time); the run of f78dfff had
-taken 112.8 minutes (669 minutes of CPU). The loop decks hold 10,264
-whole-loop clocks: sine 514 clocks at four corners, dc 322 and selftest 370 at
-four corners, four mismatch samples and two input common modes each, and the
-model bench's own dc run at four corners, plus one extracted dc run in the
-core configuration. In that run the specification rows took 2,823 s and the
-faults check 430 s, against 5,150 s and 1,551 s in the run of f78dfff. The
-model bench now runs its dc deck beside its block decks (about 13 minutes a
-corner), so the planted adder fault's two model runs no longer add 25 minutes
-at the end. The loop decks' settings cost about what the f78dfff settings
-did per run (`runs/decisions.md`): their truncation-error test is as loose as
-at reltol 1e-3, and the 5 ns ceiling and the breakpoints through both clock
-edges, which keep the retiming flop from flipping, take the time back. What
-else made the specification rows shorter than in the run of f78dfff was not
-traced. In one clock of the dc deck at tt (this run) 164 of the 255 time
-points fall within 5 ns of the two clock edges, where the delay line and the
-phase generators switch in a chain; the clock block was not trimmed for
-simulation time. The core configuration runs
-beside the modulator's and ends first.
+The CI run of commit 5a41914 took 41.7 minutes on the 8-core machine with
+nothing else running (`runs/signoff.md`): the specification rows 2,100 s and
+the faults check 344 s, with the core configuration beside them (904 s for its
+rows). Its ngspice processes used about 275 CPU-minutes. The specification aims
+CI at 30 minutes, so `ci_time` stays on `signoff/pending`. The same settings
+took about 110 minutes in the CI run of 106c949 on the same machine eight hours
+earlier, and 114 minutes in the project's CI of eb39632: each loop run then used
+two to three times the CPU seconds, so the duration moves with the machine's
+state far more than with any setting measured in `runs/ci_time.md`.
 
+The loop decks hold 13,868 whole-loop clocks: sine 514 clocks at five corners,
+dc 322 at five corners, four mismatch samples and two input common modes, the
+self-test 370 at five corners, four samples, two common modes, two runs with
+50 Ohm a leg and one with undriven pins, the model bench's own dc run at five
+corners and twice more under the planted adder fault, and one extracted dc run
+in the core configuration. CPU by bench in the run of 5a41914, read from
+`/proc` every 10 s for every ngspice process (runs shorter than 10 s are not
+seen, and each run loses up to 10 s at its end):
+
+| Bench | Runs | CPU, minutes | Longest run, minutes |
+|---|---|---|---|
+| selftest | 14 | 89.3 | 7.0 |
+| dc | 11 | 58.3 | 6.3 |
+| sine | 5 | 42.1 | 8.8 |
+| model, its transistor dc runs | 5 | 28.4 | 5.9 |
+| model, block runs (settle, timing, comparator, integrator, noise, DAC) | 29 | 15.1 | 1.6 |
+| faults: adder fault (two model runs) | 13 | 15.5 | 5.6 |
+| faults: Miller fault (ota1 at five corners) | 5 | 2.1 | 1.4 |
+| core: extracted dc run | 1 | 10.7 | 10.7 |
+| core: noise | 1 | 0.4 | 0.4 |
+| settle | 5 | 7.4 | 1.7 |
+| ota1, lines, timing, vref, noise | 17 | 6.0 | 2.0 |
+| all ngspice | | 275 | |
+
+The whole-loop runs take about 87 % of the CPU. In one clock of the dc deck
+at tt 164 of the 255 time points fall within 5 ns of the two clock edges, where
+the delay line and the phase generators switch in a chain (CI run of e35c33b);
+a clock block with fewer cells saved 3 % and was not taken, and neither were
+a looser truncation test, longer step ceilings or gear integration
+(`runs/ci_time.md`).

@@ -312,3 +312,39 @@ noise bench has needed since the lines' 4kTG share was added. Commit after 106c9
 the fixed reader gives 5.77 uV on that run's tt noise tables; the whole model bench was not rerun.
 `signoff/core.toml` ended SIGNOFF OPEN on its held rows. The noise stretch row read 6.75 uV at
 ss_hot. The loop runs took 750 to 1,400 s of CPU each.
+
+## 2026-12-22, project CI of commit eb39632
+
+The project's CI of eb39632 ended with exit code 2 after 6,834 s. `signoff/oromixedloop.toml`
+ended SIGNOFF FAIL on one row: model_agreement 0.0117 at ss_cold (limit 0.01; the other four corners within it),
+with spec 73 of 74 items in 6,065 s. A run of the model bench at ss_cold on
+d2c5329 reproduced it: 156 ones on transistors against 159 in the model from the same start. The
+cause was the loop benches' reset, released before the reference had finished starting at ss_cold
+(design notes, "Lines captured while the reference was still starting"); commit 633ec82 releases
+it 10 us after the supply ramp.
+
+## 2026-12-22, CI run of commit 5a41914
+
+`.ci/run` in a clean clone of 5a41914 on the 8-core machine, with nothing else running: exit 0
+after 2,504 s (41.7 minutes, 16:50 to 17:31). `signoff/oromixedloop.toml` ended SIGNOFF PASS:
+spec 83 of 83 items in 2,100 s, faults 3 of 3 in 344 s. `signoff/core.toml`, run beside it, ended
+SIGNOFF OPEN on the five rows that signoff holds open while their benches hold undrawn blocks
+(spec 7 of 12 in 904 s; DRC, LVS and extraction of integrator1 and dac_rtz passed). The ngspice
+processes, sampled every 10 s, used about 275 CPU-minutes (README, simulation cost).
+
+| Row | Worst | Where |
+|---|---|---|
+| sndr | 85.89 dB | ss_hot (86.05 at ss_cold) |
+| model_agreement | 0 | every corner |
+| ones_density, mismatch, input common mode | 0.6211 | every run |
+| selftest_count, mismatch, common mode, 50 Ohm, undriven | 159 to 161 | 159 at tt sample 4 |
+| swing_low / swing_high | 34.4 / 68.8 % | ff_hot |
+| analog_power | 1.765 mW | tt |
+| tone | -3.29 dBFS | tt |
+| noise (schematic / extracted) | 6.748 / 6.75 uV | ss_hot |
+| ota1_pm (schematic / extracted) | 71.7 / 58.1 deg | ff_hot |
+| timing_dout | 0.446 ns | ff_cold |
+| vcm_load | 3.41 mV | ss_hot |
+| lines_release | 9.52 us (limit 13) | ss_hot |
+| offset of the lines from their diodes | -0.034, 0.156 and 0.52 mV (vbp, vbn, vbnc) | every loop run |
+| a1 extracted against schematic, dc run | 0.23743 against 0.23799 | tt |
