@@ -238,7 +238,7 @@ the first virtual ground, not built) is printed beside the stretch row.
 |---|---|---|
 | `tests/faults/miller_quarter.patch` | OTA1's Miller capacitors entered and drawn at a quarter of their area | `ota1_pm` (with the layout rebuilt) |
 | `tests/faults/rs_legs_crossed.patch` | the second Rs units wired to the other leg's series switch in the layout | LVS in `signoff/core.toml` |
-| `tests/faults/adder_r2_three_units.patch` | the adder's R2 built of three units a leg, not six | `sndr` in the model (62.40 dB at ss_cold, 63.06 dB at ss_hot, faults check of the CI run of e35c33b) |
+| `tests/faults/adder_r2_three_units.patch` | the adder's R2 built of three units a leg, not six | `sndr` in the model (62.69 dB at ss_cold, 62.33 dB at ss_hot, faults check of the CI run of 5a41914) |
 | `tests/faults/pass_high_exclusive.patch` | the window's upper edge compared with `<` | `logic_bench` |
 | `tests/faults/tie_enable_inverted.patch` | the input isolation's enable inverted, so the series switches close in test mode | `selftest_count`, release bar only (count 129 at tt, `runs/faults.md`) |
 
