@@ -281,7 +281,7 @@ simulations on the schematic. In the cases below fs_hot_low and ff_hot_low
 are fs and ff at 1.7 V and 85 C with resistors and capacitors low; ff_hot_low
 is now the fifth sign-off corner, ff_hot, in both configurations. Figures
 name their runs in ``runs/crossings.md``, ``runs/noise.md`` and the design
-notes. Cases 24, 26 and 29 are only partly built, and the parts still missing
+notes. Cases 24 and 29 are only partly built, and the parts still missing
 are on ``signoff/pending``.
 
 .. list-table::
@@ -363,8 +363,13 @@ are on ``signoff/pending``.
    * - 26
      - The 86 dB stretch read met on one noise seed.
      - medium
-     - Not built yet.
-     - Pending (``model_seeds``).
+     - At each slow corner the model runs the -3 dBFS tones with eight noise
+       seeds, prints their mean and least, and gives the least to the SNDR
+       rows; at ss_hot the worse tone read 85.89 to 86.40 dB over the eight,
+       mean 86.13 (model bench at ss_hot on the commit that added them), so
+       the stretch row reads missed.
+     - Rows ``sndr`` and ``sndr_stretch`` on the least; tests of the least
+       and the mean in ``tests/test_model.py``.
    * - 27
      - The drawn integrator had 4.49 pF from vgp to fbn beside Ci (a1 4.2 %
        low on extraction) and no dummy Ci columns.

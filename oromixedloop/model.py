@@ -35,6 +35,9 @@ SOURCE_LEG_OHM = 500.0
 RESONATOR_OHM = 5e6
 BOLTZMANN = 1.380649e-23
 SEED = 1
+# At a slow corner, where the SNDR rows are judged, the -3 dBFS tones run with eight noise
+# sequences and the rows take the least: one seed's figure at ss_hot spans 85.8 to 86.2 dB.
+SLOW_SEEDS = tuple(range(1, 9))
 
 # Fit range of the OTA's DC transfer, differential y1 in volts
 TRANSFER_SPAN_V = 1.0
@@ -296,22 +299,43 @@ def swing_extremes(rows):
     return low, high
 
 
-def evaluate(blocks, points=POINTS, sweep_points=SWEEP_POINTS, seed=SEED, stretch=True):
-    """Every figure of the model: SNDR at both tones, decimated SNDR, sweep, overload, swings, recovery."""
+def tone_frequencies(points):
+    """The two -3 dBFS test tones, each on a coherent bin, with the low one's third harmonic in band."""
+    frequencies = {name: coherent_frequency(wanted, points) for name, wanted in (("3k35", TONE_HZ), ("1k", LOW_TONE_HZ))}
+    if 3 * frequencies["1k"] > BAND_HZ[1]:
+        raise MeasurementError(f"the third harmonic of {frequencies['1k']:.1f} Hz leaves the band")
+    return frequencies
+
+
+def seed_sndr_db(blocks, points, seed):
+    """SNDR at -3 dBFS with one noise sequence, the worse of the two tones."""
+    amplitude = 10 ** (TONE_DBFS / 20)
+    return worst(*(sndr_db(simulate(blocks, tone(amplitude, frequency, points), seed=seed).bits, frequency)
+                   for frequency in tone_frequencies(points).values()))
+
+
+def evaluate(blocks, points=POINTS, sweep_points=SWEEP_POINTS, seed=SEED, stretch=True, seeds=()):
+    """Every figure of the model: SNDR at both tones, decimated SNDR, sweep, overload, swings, recovery.
+
+    With seeds, sndr_db is the least over those noise sequences and seed, and sndr_mean_db their mean.
+    """
     decimator = Decimator()
     amplitude = 10 ** (TONE_DBFS / 20)
     figures = {}
     runs = {}
-    for name, wanted in (("3k35", TONE_HZ), ("1k", LOW_TONE_HZ)):
-        frequency = coherent_frequency(wanted, points)
-        if name == "1k" and 3 * frequency > BAND_HZ[1]:
-            raise MeasurementError(f"the third harmonic of {frequency:.1f} Hz leaves the band")
+    for name, frequency in tone_frequencies(points).items():
         run = simulate(blocks, tone(amplitude, frequency, points), seed=seed)
         runs[name] = (frequency, run)
         figures[f"sndr_{name}_db"] = sndr_db(run.bits, frequency)
         figures[f"sndr_{name}_9k_db"] = sndr_db(run.bits, frequency, band=(BAND_HZ[0], PASSBAND_HZ))
         figures[f"sndr_decimated_{name}_db"] = decimated_sndr_db(run.bits, frequency, decimator)
-    figures["sndr_db"] = worst(figures["sndr_3k35_db"], figures["sndr_1k_db"])
+    by_seed = {seed: worst(figures["sndr_3k35_db"], figures["sndr_1k_db"])}
+    for other in seeds:
+        if other not in by_seed:
+            by_seed[other] = seed_sndr_db(blocks, points, other)
+    figures["sndr_by_seed_db"] = by_seed
+    figures["sndr_db"] = min(by_seed.values())
+    figures["sndr_mean_db"] = float(np.mean(list(by_seed.values())))
     figures["sndr_decimated_db"] = worst(figures["sndr_decimated_3k35_db"], figures["sndr_decimated_1k_db"])
 
     rows = sweep(blocks, decimator, sweep_points, seed=seed)
@@ -708,6 +732,14 @@ def report(blocks, figures, rows, out=print):
             f"jitter {blocks.jitter_s * 1e12:.0f} ps rms")
     out(f"  [{where}] SNDR -3 dBFS {coherent_frequency(TONE_HZ, POINTS):.1f} Hz: {figures['sndr_3k35_db']:.2f} dB, "
         f"{coherent_frequency(LOW_TONE_HZ, POINTS):.1f} Hz: {figures['sndr_1k_db']:.2f} dB (bit stream, 20 Hz to 10 kHz)")
+    by_seed = figures["sndr_by_seed_db"]
+    if len(by_seed) > 1:
+        least = min(by_seed, key=by_seed.get)
+        out(f"  [{where}] SNDR -3 dBFS, worse of the two tones, over {len(by_seed)} noise seeds: mean "
+            f"{figures['sndr_mean_db']:.2f} dB, least {by_seed[least]:.2f} dB (seed {least}); "
+            + ", ".join(f"{value:.2f}" for value in by_seed.values()))
+    else:
+        out(f"  [{where}] SNDR -3 dBFS with noise seed {next(iter(by_seed))} alone (the SNDR rows judge the slow corners)")
     out(f"  [{where}] after the decimator, 20 Hz to 9 kHz: {figures['sndr_decimated_3k35_db']:.2f} and "
         f"{figures['sndr_decimated_1k_db']:.2f} dB (bit stream over the same band {figures['sndr_3k35_9k_db']:.2f} and "
         f"{figures['sndr_1k_9k_db']:.2f} dB)")
@@ -746,12 +778,13 @@ def evaluate_corner(corner, folder, header, netlist, header_path, netlist_path, 
     terms, cpu = block_runs(folder, header_path, netlist_path, report=out)
     terms["netlist"] = second_integrator_ratio(netlist, header)
     blocks = assemble(corner, entry, source, header, netlist, terms)
-    figures, rows, runs = evaluate(blocks, points=points)
+    figures, rows, runs = evaluate(blocks, points=points, seeds=SLOW_SEEDS if entry["process"] == "ss" else ())
     report(blocks, figures, rows, out)
     frequency, psd = spectrum_dbfs(runs["3k35"][1].bits)
     write_csv(folder, rows, frequency, psd)
 
-    results = {"sndr_db": figures["sndr_db"], "sndr_decimated_db": figures["sndr_decimated_db"],
+    results = {"sndr_db": figures["sndr_db"], "sndr_mean_db": figures["sndr_mean_db"],
+               "sndr_seeds": len(figures["sndr_by_seed_db"]), "sndr_decimated_db": figures["sndr_decimated_db"],
                "sndr_resonator_db": figures["sndr_resonator_db"], "overload_dbfs": figures["overload_dbfs"],
                "model_swing_low_pct": figures["swing_low_pct"], "model_swing_high_pct": figures["swing_high_pct"],
                "recovery_us": figures["recovery_us"], "noise_uv": blocks.noise_uv,
@@ -797,7 +830,10 @@ def main(argv=None):
             corner = os.environ.get("SIGNOFF_CORNER", "")
             header = Path(os.environ["SIGNOFF_HEADER"])
             netlist_path = Path(os.environ["SIGNOFF_NETLIST"])
-            entry = {"vdd": float(os.environ["SIGNOFF_VDD"]), "temp": float(os.environ["SIGNOFF_TEMP"])}
+            if not os.environ.get("SIGNOFF_PROCESS"):
+                raise MeasurementError("SIGNOFF_PROCESS is not set, so the slow corners cannot be told")
+            entry = {"vdd": float(os.environ["SIGNOFF_VDD"]), "temp": float(os.environ["SIGNOFF_TEMP"]),
+                     "process": os.environ["SIGNOFF_PROCESS"]}
             netlist_text = netlist_path.read_text()
             source = "schematic" if re.search(r"(?im)^XRS1\s", netlist_text) else "extracted layout"
             results = run_corner(corner, Path(os.environ["SIGNOFF_DIR"]), header, netlist_path, entry, source,

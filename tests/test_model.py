@@ -301,3 +301,40 @@ def test_noise_terms_fail_on_a_missing_file(tmp_path, monkeypatch, name):
     folder = noise_run(tmp_path, monkeypatch, leave_out=name)
     with pytest.raises(MeasurementError):
         model.noise_terms(folder)
+
+
+SEED_POINTS = 2**16
+
+
+@pytest.mark.parametrize("values", [{2: 70.0, 3: 60.0}, {2: 60.0, 3: 70.0}])
+@pytest.mark.parametrize("order", [(2, 3), (3, 2)])
+def test_sndr_is_the_least_over_the_seeds(monkeypatch, values, order):
+    monkeypatch.setattr(model, "seed_sndr_db", lambda blocks, points, seed: values[seed])
+    figures, _, _ = model.evaluate(model.ideal(), points=SEED_POINTS, sweep_points=2**16, stretch=False, seeds=order)
+    first = min(figures["sndr_3k35_db"], figures["sndr_1k_db"])
+    assert figures["sndr_by_seed_db"] == {1: first, **values}
+    assert figures["sndr_db"] == 60.0
+    assert figures["sndr_mean_db"] == pytest.approx((first + 130.0) / 3)
+
+
+def test_one_seed_without_seeds():
+    figures, _, _ = model.evaluate(model.ideal(), points=SEED_POINTS, sweep_points=2**16, stretch=False)
+    assert list(figures["sndr_by_seed_db"]) == [model.SEED]
+    assert figures["sndr_db"] == figures["sndr_mean_db"] == min(figures["sndr_3k35_db"], figures["sndr_1k_db"])
+
+
+def test_seed_sndr_of_a_noise_limited_loop():
+    # 50 uV/rtHz over 10 kHz is 5 mV rms against a 0.5 V rms tone: 40 dB for every seed, each its own sequence
+    frequency = np.array([10.0, 1e3, 1e5])
+    blocks = replace(model.ideal(), noise_frequency=frequency, noise_density=np.full(3, 50e-6))
+    figures = [model.seed_sndr_db(blocks, 2**16, seed) for seed in (1, 2)]
+    assert figures == [pytest.approx(40.0, abs=1.5)] * 2
+    assert figures[0] != figures[1]
+
+
+def test_slow_corner_needs_the_process(monkeypatch, tmp_path):
+    for name, value in {"SIGNOFF_DIR": tmp_path, "SIGNOFF_HEADER": tmp_path / "h", "SIGNOFF_NETLIST": tmp_path / "n",
+                        "SIGNOFF_VDD": "1.7", "SIGNOFF_TEMP": "85", "SIGNOFF_CORNER": "ss_hot"}.items():
+        monkeypatch.setenv(name, str(value))
+    monkeypatch.delenv("SIGNOFF_PROCESS", raising=False)
+    assert model.main([]) == 1

@@ -64,7 +64,7 @@ greatest figure. The items still open are on `signoff/pending`: the five rows
 that signoff holds open, two DAC margins at crossing corners outside the five
 sign-off corners (`runs/crossings.md`), the loop on the extracted cells beyond
 one dc run at tt, the specification's 30-minute aim for CI, the model's
-clock-by-clock fits and noise seeds, the datasheet's integration figures, and
+clock-by-clock fits, the datasheet's integration figures, and
 the multibit DAC that the specification leaves for later.
 
 ## Getting started
@@ -222,7 +222,9 @@ the second integrator's settling from the settle deck, the DAC window's
 width and opening from the timing deck, the comparator's offset and
 hysteresis from a ramp, 10 ps rms clock jitter on both window edges, kT/C of
 Cs, and the input-referred `.noise` density of the noise deck as a seeded
-sequence. Its noise is therefore an estimate from `.noise`. Both OTA outputs
+sequence. Its noise is therefore an estimate from `.noise`. At each slow
+corner the -3 dBFS tones run with eight noise sequences (seeds 1 to 8); the
+SNDR rows take the least of the eight and the bench prints their mean. Both OTA outputs
 are taken to clip 0.15 V inside the rails, which no block run measures yet;
 that matters only above overload. With no mismatch sample the two DAC charges
 come out equal, and the DAC's edge charge is not modelled. The decimator is a
