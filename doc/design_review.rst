@@ -400,3 +400,15 @@ are on ``signoff/pending``.
        benched reset time, supply currents, DOUT's load and the clock
        input's levels are not built yet.
      - Pending (``datasheet_integration``).
+   * - 30
+     - The model bench stopped each of its ngspice runs after 10 minutes of
+       wall time, so on a loaded machine sndr and model_agreement gave no
+       value.
+     - high
+     - The bench sets no limit by seconds; signoff's bench ``minutes`` (75)
+       is its only time guard, and its CPU is counted per ngspice process.
+       In the CI run of 5a41914 the model bench ran at the five corners
+       beside the other benches, with a load average of 8 to 10 on the eight
+       cores, and gave every figure.
+     - The CI run of 5a41914 (``runs/signoff.md``);
+       ``test_ngspice_counts_each_run_alone`` in ``tests/test_model.py``.
