@@ -366,7 +366,7 @@ are on ``signoff/pending``.
      - At each slow corner the model runs the -3 dBFS tones with eight noise
        seeds, prints their mean and least, and gives the least to the SNDR
        rows; at ss_hot the worse tone read 85.89 to 86.40 dB over the eight,
-       mean 86.13 (model bench at ss_hot on the commit that added them), so
+       mean 86.13 (model bench at ss_hot with the code of commit 9a54943), so
        the stretch row reads missed.
      - Rows ``sndr`` and ``sndr_stretch`` on the least; tests of the least
        and the mean in ``tests/test_model.py``.
