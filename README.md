@@ -42,7 +42,7 @@ other figure comes from transistor-level schematics with estimated wire loads.
 
 | Row | Limit | Worst | Where | From |
 |---|---|---|---|---|
-| SNDR, -3 dBFS, worse of 3.35 kHz and 1.0 kHz | 80 dB or more (86 stretch) | 85.89 dB | ss_hot (86.05 at ss_cold) | model |
+| SNDR, -3 dBFS, worse of 3.35 kHz and 1.0 kHz, least of eight noise seeds | 80 dB or more (86 stretch) | 85.89 dB | ss_hot (86.04 at ss_cold; CI run of 9d7940c) | model |
 | Model against transistors, dc ones density | 0.01 or less | 0 | every corner | model and schematic |
 | Input-referred noise, 20 Hz to 10 kHz | 8 uV or less (5 stretch) | 6.75 uV | ss_hot | integrator1 and dac_rtz extracted (6.748 uV on the schematic), with the filtered lines' 4kTG share; `.noise` estimate (open in signoff only because the bench holds undrawn blocks) |
 | OTA1 phase margin in the integrator | 55 deg or more | 58.1 deg | ff_hot | extracted (71.7 deg on the schematic) |

@@ -348,3 +348,14 @@ processes, sampled every 10 s, used about 275 CPU-minutes (README, simulation co
 | lines_release | 9.52 us (limit 13) | ss_hot |
 | offset of the lines from their diodes | -0.034, 0.156 and 0.52 mV (vbp, vbn, vbnc) | every loop run |
 | a1 extracted against schematic, dc run | 0.23743 against 0.23799 | tt |
+
+## 2026-12-22, CI run of commit 9d7940c
+
+`.ci/run` in a clean clone of 9d7940c on the 8-core machine, with nothing else running: exit 0
+after 2,471 s (41.2 minutes, 18:02 to 18:44). `signoff/oromixedloop.toml` ended SIGNOFF PASS:
+spec 83 of 83 items in 2,075 s, faults 3 of 3 in 334 s (the adder fault read 62.43 and 62.27 dB
+at the slow corners). `signoff/core.toml` ended SIGNOFF OPEN on its five held rows, as in the run
+of 5a41914. The ngspice processes, sampled every 10 s, used about 271 CPU-minutes. The model now
+runs eight noise seeds at each slow corner and the SNDR rows take the least: 86.04 dB at ss_cold
+(mean 86.16, least at seed 4) and 85.89 dB at ss_hot (mean 86.13, least at seed 1), so
+sndr_stretch reads missed at ss_hot as before. The other figures of the run of 5a41914 held.
