@@ -30,8 +30,9 @@ and 3, cut down to second order and one bit.
 
 Figures from `.ci/run` in a clean clone of commit 5a41914 (recorded in
 `runs/signoff.md`; its reports are `build/signoff/core/spec/table.md` and
-`build/signoff/oromixedloop/spec/table.md`, and `doc/datasheet.rst` is made
-from them). `signoff/oromixedloop.toml` ended SIGNOFF PASS. `signoff/core.toml`
+`build/signoff/oromixedloop/spec/table.md`). The CI run of 9d7940c, which
+added the model's eight noise seeds, passed with the same transistor figures,
+and `doc/datasheet.rst` is made from its reports. `signoff/oromixedloop.toml` ended SIGNOFF PASS. `signoff/core.toml`
 ended SIGNOFF OPEN, only because signoff holds five of its rows open (noise,
 and the extracted dc run's density, decisions, glitches and DAC step) while
 their benches also hold undrawn blocks. Rows marked extracted come from
