@@ -47,7 +47,9 @@ XRLP vgp hold 0 sky130_fd_pr__res_high_po_5p73 l=4
 XRLN vgn hold 0 sky130_fd_pr__res_high_po_5p73 l=4
 vhold hold 0 pwl(0 0 2u 0.6)
 
-* power-on reset, released at 8 us once the reference has started
+* power-on reset at 8 us, before the clocks this bench reads (9 to 11.5 us). It sets only the
+* DAC's bias-line bypasses, which no edge here depends on; the loop benches release it at 12 us,
+* after the reference's longest start-up, because the bypasses capture the lines.
 vrst rstsrc 0 pwl(0 0 8u 0 8.002u {vdd})
 rrst rstsrc rstpad 100
 xrstpad rstpad 0 0 vddd vddd rst_n sky130_fd_sc_hd__buf_2

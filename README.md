@@ -256,6 +256,8 @@ took about 110 minutes in the CI run of 106c949 on the same machine eight hours
 earlier, and 114 minutes in the project's CI of eb39632: each loop run then used
 two to three times the CPU seconds, so the duration moves with the machine's
 state far more than with any setting measured in `runs/ci_time.md`.
+The CI run of 9d7940c, whose model runs eight noise seeds at each slow
+corner, took 41.2 minutes and about 271 CPU-minutes of ngspice.
 
 The loop decks hold 13,868 whole-loop clocks: sine 514 clocks at five corners,
 dc 322 at five corners, four mismatch samples and two input common modes, the
