@@ -438,3 +438,14 @@ self-test run at tt it let one 0.1 ns step carry the comparator's
 regeneration the wrong way against +1.4 mV. The same run continued with
 breakpoints every 0.1 ns through the regeneration decided right, at 26 % more
 CPU, so trtol stays at 23 (``runs/ci_time.md``, attempt 3).
+
+**Model bench without a value after the lines' noise share.** In the CI run of
+106c949 the model bench gave no figure at any corner, so sndr and
+model_agreement had none and the adder fault caught nothing. The model read
+the noise bench's tables through its own call of the noise figure, which
+still passed no filtered lines after the noise bench had begun to count their
+4kTG share, and the figure refused to be made without them. The noise bench
+and the model now take the figure from one function
+(``noise.run_figures``), tested from the model's side with a missing line
+table, and the CI runs of 5a41914 and 9d7940c gave the model's figures at
+every corner.
