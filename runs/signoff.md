@@ -359,3 +359,11 @@ of 5a41914. The ngspice processes, sampled every 10 s, used about 271 CPU-minute
 runs eight noise seeds at each slow corner and the SNDR rows take the least: 86.04 dB at ss_cold
 (mean 86.16, least at seed 4) and 85.89 dB at ss_hot (mean 86.13, least at seed 1), so
 sndr_stretch reads missed at ss_hot as before. The other figures of the run of 5a41914 held.
+
+## 2026-12-22, CI run of commit 3344966
+
+`.ci/run` in a fresh clone of 3344966 at /tmp/ci-check, with the shared folder beside it: exit 0
+after 2,518 s (42.0 minutes). `signoff/oromixedloop.toml` SIGNOFF PASS (spec 83 of 83 in
+2,140 s, faults 3 of 3 in 320 s); `signoff/core.toml` SIGNOFF OPEN on its five held rows. About
+278 CPU-minutes of ngspice, sampled every 10 s. The commits since 9d7940c changed comments,
+records and the design notes only.
